@@ -1,0 +1,40 @@
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+XSCHEM_HOME := $(CURDIR)/build/xschem_home
+
+.PHONY: all netlist rtl function test signoff check clean
+
+all: netlist rtl
+
+netlist: build/pga.spice
+
+rtl: build/pga_seq.vvp build/pga_seq.spice
+
+build/pga.spice: xschem/pga.sch xschem/pga_amp.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	mkdir -p build $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem --rcfile xschem/xschemrc -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build -N pga.spice xschem/pga.sch
+	grep -q '^.subckt pga_amp ' $@ && grep -q '^.subckt pga ' $@
+
+build/pga_seq.vvp: logic/pga_seq.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+build/pga_seq.spice: logic/pga_seq_cosim.spice
+	mkdir -p build
+	sed -e 's|@ROOT@|$(CURDIR)|g' -e 's|@PDK_ROOT@|$(PDK_ROOT)|g' $< > $@
+
+function: all
+	signoff sim signoff/pga.toml function --corner typ
+	$(PYTHON) scripts/plot_wake.py build/signoff/pga.sim.function/spec/function/typ doc/wake_typ.png
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/pga.toml
+
+check: signoff test
+
+clean:
+	rm -rf build

@@ -1,0 +1,37 @@
+function bench: two releases, codes 63 then 0, each counted by the sequencer and followed by a 10 MHz tone
+.param inac=0 tonea=0.9u toneb=3.1u tonec=4.3u codea=63 codeb=0 tcode=3.3u vamp=8m ftone=10Meg nclk=300
+.include benches/include/sources.spice
+.include benches/include/code.spice
+.include benches/include/clock.spice
+.include build/pga.spice
+.include build/pga_seq.spice
+.include cells/pga_core.spice
+
+* releases just after the clock edges at 100 ns and 3.5 us, power-down from 3.1 us, code change at 3.3 us,
+* and the tone only once each count is done, as the radar's chirp starts after wake-up
+Vpds pds 0 pwl(0 {vdig} 100.3n {vdig} 100.5n 0 3.1003u 0 3.1005u {vdig} 3.5003u {vdig} 3.5005u 0)
+Rpd pds pd 100
+
+xdut avdd dvdd 0 inp inn outp outn iref clk pd g0 g1 g2 g3 g4 g5 pga
+
+.control
+set wr_singlescale
+set wr_vecnames
+option method=gear
+save v(pd) v(sp) v(sn) v(outp) v(outn) v(avdd) v(xdut.xamp.fsh) v(xdut.xamp.cp) v(xdut.xamp.cn) v(xdut.xamp.tail)
++ v(xdut.xamp.vtop) v(xdut.xamp.xservo.srcp) v(xdut.xamp.xservo.srcn) v(xdut.xamp.xservo.tail)
+tran 0.5n 6.5u 0 2n
+let pd = v(pd)
+let vin = v(sp) - v(sn)
+let vdiff = v(outp) - v(outn)
+let vcm = (v(xdut.xamp.cp) + v(xdut.xamp.cn)) / 2
+let fsh = v(xdut.xamp.fsh)
+let avdd = v(avdd)
+let steer = (v(xdut.xamp.xservo.srcp) - v(xdut.xamp.xservo.srcn)) / (v(xdut.xamp.xservo.srcp) + v(xdut.xamp.xservo.srcn) - 2 * v(xdut.xamp.xservo.tail))
+let vce_pairp = v(xdut.xamp.cp) - v(xdut.xamp.tail)
+let vce_pairn = v(xdut.xamp.cn) - v(xdut.xamp.tail)
+let vce_followp = v(xdut.xamp.vtop) - v(outp)
+let vce_follown = v(xdut.xamp.vtop) - v(outn)
+wrdata function.dat pd vin vdiff vcm fsh avdd steer vce_pairp vce_pairn vce_followp vce_follown
+.endc
+.end

@@ -1,0 +1,29 @@
+pd bench: supply current while powered down, clock running, inputs held at 1.15 V
+.param inac=0 tonea=0 toneb=1 tonec=1 codea=63 codeb=63 tcode=1 vamp=0 ftone=10Meg nclk=100
+.include benches/include/sources.spice
+.include benches/include/code.spice
+.include benches/include/clock.spice
+.include build/pga.spice
+.include build/pga_seq.spice
+.include cells/pga_core.spice
+
+Vpds pds 0 {vdig}
+Rpd pds pd 100
+
+xdut avdd dvdd 0 inp inn outp outn iref clk pd g0 g1 g2 g3 g4 g5 pga
+
+.control
+set wr_singlescale
+set wr_vecnames
+option method=gear
+save i(vavdd) i(vdvdd) i(vinp) i(vinn)
+tran 0.5n 1.5u 0 2n
+let iavdd = -i(vavdd)
+let idvdd = -i(vdvdd)
+* in power-down a follower is fed only through the pair's junctions from its input, so the
+* current each input source delivers is that follower's current
+let ifoln = -i(vinp)
+let ifolp = -i(vinn)
+wrdata pd.dat iavdd idvdd ifolp ifoln
+.endc
+.end

@@ -1,0 +1,65 @@
+.subckt pga_bias iref pdh pdhb nb_dac nb_buf nb_srv pb_srv avdd vss
+
+* reference input
+* iref splits over five devices, so four identical ones copy 8 uA with no width ratio
+xin0 iref iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, same device as every sink
+xin1 iref iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, same device as every sink
+xin2 iref iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, same device as every sink
+xin3 iref iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, same device as every sink
+xin4 iref iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, same device as every sink
+
+* pmos feed master, cut in power-down
+xfeed_sink0 feed_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xfeed_sink1 feed_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xfeed_sink2 feed_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xfeed_sink3 feed_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xfeed_sink4 feed_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xfeed_sink5 feed_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xfeed_sink6 feed_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xfeed_sink7 feed_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xfeed_cut feed pdhb feed_low vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; series cut, small drop at 16 uA
+xfeed_dio0 feed feed avdd avdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; pmos unit, 8 uA
+xfeed_dio1 feed feed avdd avdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; pmos unit, 8 uA
+xfeed_off feed pdhb avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; small, only holds a gate node
+
+* nb_dac line
+* the drop holds the reference units near the 0.39 v tail, so the dac copies 8 uA per unit there
+xdac_src0 nb_dac feed avdd avdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; pmos unit, 8 uA
+xdac_src1 nb_dac feed avdd avdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; pmos unit, 8 uA
+xdac_src2 nb_dac feed avdd avdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; pmos unit, 8 uA
+xdac_drop nb_dac dac_ref vss rppd w=0.5u l=33u ; 17 kohm, 0.42 v at 24 uA
+xdac_ref0 dac_ref nb_dac vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; same unit as the dac
+xdac_ref1 dac_ref nb_dac vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; same unit as the dac
+xdac_ref2 dac_ref nb_dac vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; same unit as the dac
+xdac_off nb_dac pdh vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; small, only holds a gate node
+
+* nb_buf line
+xbuf_src0 nb_buf feed avdd avdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; pmos unit, 8 uA
+xbuf_src1 nb_buf feed avdd avdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; pmos unit, 8 uA
+xbuf_src2 nb_buf feed avdd avdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; pmos unit, 8 uA
+xbuf_src3 nb_buf feed avdd avdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; pmos unit, 8 uA
+xbuf_dio0 nb_buf nb_buf vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; line unit, 8 uA
+xbuf_dio1 nb_buf nb_buf vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; line unit, 8 uA
+xbuf_dio2 nb_buf nb_buf vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; line unit, 8 uA
+xbuf_dio3 nb_buf nb_buf vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; line unit, 8 uA
+xbuf_off nb_buf pdh vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; small, only holds a gate node
+
+* nb_srv line
+xsrv_src0 nb_srv feed avdd avdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; pmos unit, 8 uA
+xsrv_dio0 nb_srv nb_srv vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; line unit, 8 uA
+xsrv_off nb_srv pdh vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; small, only holds a gate node
+
+* pb_srv line
+xpsrv_sink0 psrv_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xpsrv_sink1 psrv_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xpsrv_sink2 psrv_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xpsrv_sink3 psrv_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xpsrv_sink4 psrv_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xpsrv_sink5 psrv_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xpsrv_sink6 psrv_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xpsrv_sink7 psrv_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xpsrv_cut pb_srv pdhb psrv_low vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; series cut, small drop at 16 uA
+xpsrv_dio0 pb_srv pb_srv avdd avdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; pmos line unit, 8 uA
+xpsrv_dio1 pb_srv pb_srv avdd avdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; pmos line unit, 8 uA
+xpsrv_off pb_srv pdhb avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; small, only holds a gate node
+.ends pga_bias

@@ -1,0 +1,27 @@
+`timescale 1ns / 1ps
+
+module pga_seq #(
+    parameter int COUNT = 32
+) (
+    input  logic clk,
+    input  logic pd,
+    output logic fast
+);
+
+    localparam int WIDTH = $clog2(COUNT);
+
+    logic [WIDTH-1:0] count;
+
+    // fast is set asynchronously so that power-down reaches the servo without a clock edge
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd) begin
+            count <= '0;
+            fast  <= 1'b1;
+        end else if (fast) begin
+            count <= count + 1'b1;
+            if (count == WIDTH'(COUNT - 1))
+                fast <= 1'b0;
+        end
+    end
+
+endmodule

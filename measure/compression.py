@@ -1,0 +1,62 @@
+import argparse
+import glob
+import math
+import sys
+
+from measure.sweep import extreme
+from measure.waveform import MeasureError, column, emit, locate, read_table, sine_amplitude
+
+TONE = 10e6
+SETTLE = 0.3e-6
+
+
+def peak_vce(paths):
+    return max(extreme(read_table(path), "vce_", lambda a, b: a > b)[0] for path in paths)
+
+
+def amplitudes(paths):
+    points = []
+    for path in paths:
+        table = read_table(path)
+        times = column(table, "time")
+        start, stop = times[0] + SETTLE, times[-1]
+        points.append((sine_amplitude(times, column(table, "vin"), TONE, start, stop),
+                       sine_amplitude(times, column(table, "vout"), TONE, start, stop)))
+    return sorted(points)
+
+
+def compression_point(points, limit_db=1.0):
+    """Output peak-to-peak amplitude where the gain has fallen limit_db below its small-signal value."""
+    if len(points) < 3:
+        raise MeasureError("compression needs three or more amplitudes")
+    gains = [20 * math.log10(out / inp) for inp, out in points]
+    small = gains[0]
+    for index in range(1, len(points)):
+        drop_before, drop_after = small - gains[index - 1], small - gains[index]
+        if drop_before < limit_db <= drop_after:
+            share = (limit_db - drop_before) / (drop_after - drop_before)
+            low, high = points[index - 1][1], points[index][1]
+            return 2 * (low + share * (high - low))
+    raise MeasureError(f"gain fell only {small - min(gains):.2f} dB over the amplitudes run")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="output at 1 dB compression from the p1db bench's records")
+    parser.add_argument("records", nargs="*", default=["p1db_*.dat"], help="records or patterns")
+    arguments = parser.parse_args(argv)
+    try:
+        paths = sorted({path for pattern in arguments.records for path in glob.glob(locate(pattern))})
+        if not paths:
+            raise MeasureError(f"no records match {' '.join(arguments.records)}")
+        points = amplitudes(paths)
+        emit("vout_vpp", compression_point(points))
+        emit("gain_small_db", 20 * math.log10(points[0][1] / points[0][0]))
+        emit("vce_peak_v", peak_vce(paths))
+    except MeasureError as error:
+        print(f"p1db: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
