@@ -1,23 +1,9 @@
 pga_servo block testbench
+.include cells/pga_gain.spice
+.include cells/pga_buf.spice
+.include cells/pga_core.spice
 .include cells/pga_servo.spice
 .include cells/pga_ls.spice
-
-* gain stage stand-in: rppd loads, 10 mS per side, ideal followers with a vbe drop into the ADC load
-.subckt standin inp inn outp outn cp cn
-vtop vtop 0 {vdd - 0.19}
-XRLp vtop cp 0 rppd w=2u l=9.56u b=0
-XRLn vtop cn 0 rppd w=2u l=9.56u b=0
-icp cp 0 260u
-icn cn 0 260u
-gcp cp 0 inn inp 5m
-gcn cn 0 inp inn 5m
-ccp cp 0 110f
-ccn cn 0 110f
-bfp outp 0 v = v(cp) - 0.85 + 1.2m * (temper - 27)
-bfn outn 0 v = v(cn) - 0.85 + 1.2m * (temper - 27)
-cop outp 0 1p
-con outn 0 1p
-.ends standin
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdig}
@@ -30,7 +16,10 @@ rfast fast_drive fast_in 200
 xlspd pd_in pdh pdhb avdd dvdd 0 pga_ls
 xlsfast fast_in fsh fshb avdd dvdd 0 pga_ls
 
-* bias lines from fixture currents, held at their off rails in power-down and ramped after release
+* bias lines and the code 63 tail from fixture currents, held at their off rails in power-down and ramped after release
+inbuf avdd nb_buf pwl(0 0 60n 0 160n 8u)
+XDnbuf nb_buf nb_buf 0 0 sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XOnbuf nb_buf pdh 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 inb avdd nb_srv pwl(0 0 60n 0 160n 8u)
 XDnb nb_srv nb_srv 0 0 sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 ipb pb_srv 0 pwl(0 0 60n 0 160n 8u)
@@ -39,9 +28,14 @@ XOnb nb_srv pdh 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 XOpb pb_srv pdhb avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * closed loop with a 40 uA differential imbalance at the collectors
-vinp inp 0 dc 0 ac 0.5
-vinn inn 0 dc 0 ac -0.5
-xgain inp inn outp outn cp cn standin
+vsp sp 0 dc 1.15 ac 0.5
+vsn sn 0 dc 1.15 ac -0.5
+rsp sp inp 50
+rsn sn inn 50
+itail tail 0 pwl(0 0 60n 0 160n 520u)
+xcore inp inn outp outn cp cn vtop tail nb_buf pdh pdhb avdd 0 pga_core
+cloadp outp 0 1p
+cloadn outn 0 1p
 iimbp cp 0 20u
 iimbn cn 0 -20u
 vsenp senp outp 0
@@ -50,23 +44,31 @@ vsupply avdd avdd_servo 0
 xservo senp senn cp cn fsh fshb pdh pdhb nb_srv pb_srv avdd_servo 0 pga_servo
 
 * loop broken by two antiphase probes between the followers and the sense inputs
-xgainl 0 0 loutp loutn lcp lcn standin
+vsq sq 0 1.15
+rspl sq linp 50
+rsnl sq linn 50
+itaill ltail 0 pwl(0 0 60n 0 160n 520u)
+xcorel linp linn loutp loutn lcp lcn lvtop ltail nb_buf pdh pdhb avdd 0 pga_core
+cloadpl loutp 0 1p
+cloadnl loutn 0 1p
 iimblp lcp 0 20u
 iimbln lcn 0 -20u
 vprobep lsenp loutp dc 0 ac 0.5
 vproben lsenn loutn dc 0 ac -0.5
 xservol lsenp lsenn lcp lcn fsh fshb pdh pdhb nb_srv pb_srv avdd 0 pga_servo
 
-* open loop with the collectors held at their common mode
-bcm ocm 0 v = {vdd} - 1.37 + 1.2m * (temper - 27)
+* open loop at the closed-loop common modes
+bcm ocm 0 v = (v(outp) + v(outn)) / 2
+bcc occ 0 v = (v(cp) + v(cn)) / 2
 vdiff vd 0 0
 esenp osenp ocm vd 0 0.5
 esenn osenn ocm vd 0 -0.5
-vocp ocp 0 {vdd - 0.52}
-vocn ocn 0 {vdd - 0.52}
+vocp ocp occ 0
+vocn ocn occ 0
 xservoo osenp osenn ocp ocn fsh fshb pdh pdhb nb_srv pb_srv avdd 0 pga_servo
 
 .csparam vdig={vdig}
+* the power-down state at cold has nodes held only by leakage and needs more op iterations
 .option method=gear reltol=1e-4 itl1=500
 .control
 set num_threads=1
@@ -76,15 +78,18 @@ alter vpd dc = 0
 alter vfast dc = 0
 alter inb dc = 8u
 alter ipb dc = 8u
+alter inbuf dc = 8u
+alter itail dc = 520u
+alter itaill dc = 520u
 op
 let servo_ua = i(vsupply) * 1e6
 let vres_mv = (v(outp) - v(outn)) * 1e3
 let drop_p = v(xservo.srcp) - v(xservo.tail)
 let drop_n = v(xservo.srcn) - v(xservo.tail)
-let steering = (drop_p - drop_n) / (drop_p + drop_n)
+let steering_fraction = (drop_p - drop_n) / (drop_p + drop_n)
 let inet_ua = (i(vocp) + i(vocn)) / 2 * 1e6
 set vres_settled = "$&vres_mv"
-print vres_mv steering inet_ua servo_ua
+print vres_mv steering_fraction inet_ua servo_ua
 
 * correction range: incremental gain down to half its value at balance
 dc vdiff -0.03 0.03 0.0002
@@ -131,22 +136,26 @@ let pm_fast_deg = 180 + ph_cf
 let fhp_fast_khz = fhpf / 1e3
 print pm_fast_deg fhp_fast_khz
 
-* release at 50 ns from the power-down state, fast mode cleared 640 ns later
+* release at 50 ns, fast mode cleared 640 ns later
+* reset drops the alters above, so the transient starts from the power-down state of the sources.
 reset
-save v(outp) v(outn) v(fsh)
+save v(outp) v(outn) v(fsh) i(vsupply)
 tran 0.2n 1.3u
 let vd = v(outp) - v(outn)
+meas tran ipd avg i(vsupply) from=20n to=45n
+let ipd_na = ipd * 1e9
 meas tran vd_before find vd at=685n
 meas tran vd_after max vd from=690n to=1000n
 meas tran vd_after_min min vd from=690n to=1000n
 meas tran vd_1us find vd at=1050n
+meas tran fsh_700 find v(fsh) at=700n
+let fsh_700ns_v = fsh_700
 let verr = abs(vd * 1e3 - $vres_settled)
 meas tran t_last when verr=1 fall=last from=50n to=685n
 let tacq_ns = (t_last - 50n) * 1e9
 let vstep_uv = max(abs(vd_after - vd_before), abs(vd_after_min - vd_before)) * 1e6
 let vacq_uv = abs(vd_before * 1e3 - $vres_settled) * 1e3
 let vwake_mv = abs(vd_1us * 1e3 - $vres_settled)
-print vstep_uv vacq_uv vwake_mv tacq_ns
-
+print vstep_uv vacq_uv vwake_mv tacq_ns ipd_na fsh_700ns_v
 .endc
 .end
