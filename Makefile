@@ -2,9 +2,16 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlist rtl function test signoff check clean
+.PHONY: all setup netlist rtl function test signoff check clean
 
-all: netlist rtl
+all: setup netlist rtl
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlist: build/pga.spice
 
@@ -26,7 +33,8 @@ build/pga_seq.spice: logic/pga_seq_cosim.spice
 
 function: all
 	signoff sim signoff/pga.toml function --corner typ
-	$(PYTHON) scripts/plot_wake.py build/signoff/pga.sim.function/spec/function/typ doc/wake_typ.png
+	signoff sim signoff/pga.toml wake --corner typ
+	$(PYTHON) scripts/plot_wake.py build/signoff/pga.sim.function/spec/function/typ build/wake_typ.png
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -17,9 +17,9 @@ set wr_singlescale
 set wr_vecnames
 option method=gear
 let step = 0
-* input amplitudes from 2 mV to 47 mV differential peak, eight steps per decade, which reaches about
-* 3 dB of compression; harder drive is outside the operating range and swings the followers past 1.5 V
-foreach amplitude 2m 2.67m 3.56m 4.74m 6.32m 8.43m 11.2m 15m 20m 26.7m 35.6m 47.4m
+* input amplitudes from 2 mV to 112 mV differential peak, eight steps per decade, past 3 dB of
+* compression at every corner
+foreach amplitude 2m 2.67m 3.56m 4.74m 6.32m 8.43m 11.2m 15m 20m 26.7m 35.6m 47.4m 63.2m 84.3m 112m
   alterparam vamp=$amplitude
   reset
   tran 0.2n 1u 0 1n

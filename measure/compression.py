@@ -10,19 +10,31 @@ TONE = 10e6
 SETTLE = 0.3e-6
 
 
-def peak_vce(paths):
-    return max(extreme(read_table(path), "vce_", lambda a, b: a > b)[0] for path in paths)
+RANGE_DB = 3.0
 
 
-def amplitudes(paths):
-    points = []
+def records(paths):
+    """Input amplitude, output amplitude and peak VCE of each record, by rising input."""
+    rows = []
     for path in paths:
         table = read_table(path)
         times = column(table, "time")
         start, stop = times[0] + SETTLE, times[-1]
-        points.append((sine_amplitude(times, column(table, "vin"), TONE, start, stop),
-                       sine_amplitude(times, column(table, "vout"), TONE, start, stop)))
-    return sorted(points)
+        rows.append((sine_amplitude(times, column(table, "vin"), TONE, start, stop),
+                     sine_amplitude(times, column(table, "vout"), TONE, start, stop),
+                     extreme(table, "vce_", lambda a, b: a > b)[0]))
+    return sorted(rows)
+
+
+def amplitudes(paths):
+    return [(inp, out) for inp, out, _ in records(paths)]
+
+
+def peak_vce(rows, range_db=RANGE_DB):
+    """Largest VCE over the operating range, the drives compressed by range_db or less."""
+    small = 20 * math.log10(rows[0][1] / rows[0][0])
+    within = [vce for inp, out, vce in rows if small - 20 * math.log10(out / inp) <= range_db]
+    return max(within)
 
 
 def compression_point(points, limit_db=1.0):
@@ -48,10 +60,11 @@ def main(argv=None):
         paths = sorted({path for pattern in arguments.records for path in glob.glob(locate(pattern))})
         if not paths:
             raise MeasureError(f"no records match {' '.join(arguments.records)}")
-        points = amplitudes(paths)
+        rows = records(paths)
+        points = [(inp, out) for inp, out, _ in rows]
         emit("vout_vpp", compression_point(points))
         emit("gain_small_db", 20 * math.log10(points[0][1] / points[0][0]))
-        emit("vce_peak_v", peak_vce(paths))
+        emit("vce_peak_v", peak_vce(rows))
     except MeasureError as error:
         print(f"p1db: {error}", file=sys.stderr)
         return 1

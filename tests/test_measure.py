@@ -273,7 +273,12 @@ def test_compression_reads_tone_records(tmp_path):
     points = compression.amplitudes(sorted(str(path) for path in tmp_path.glob("p1db_*.dat")))
     assert points[0][1] / points[0][0] == pytest.approx(5.0, rel=0.01)
     assert 0.3 < compression.compression_point(points) < 1.0
-    assert compression.peak_vce(sorted(str(path) for path in tmp_path.glob("p1db_*.dat"))) == pytest.approx(1.2)
+    rows = compression.records(sorted(str(path) for path in tmp_path.glob("p1db_*.dat")))
+    drops = [20 * math.log10(5.0) - 20 * math.log10(out / inp) for inp, out, _ in rows]
+    expected = max(vce for (_, _, vce), drop in zip(rows, drops) if drop <= 3.0)
+    assert drops[-1] > 3.0
+    assert compression.peak_vce(rows) == pytest.approx(expected)
+    assert compression.peak_vce(rows) < 1.2
 
 
 # sweeps

@@ -1,0 +1,120 @@
+# aldwakepga
+
+aldwakepga is a duty-cycled, fully differential programmable-gain amplifier hard macro on IHP SG13G2
+for the IF path of a 24 GHz FMCW radar whose receiver is powered down between chirps. Its output is
+within 10 mV of its settled value 1 us after the power-down pin is released. A DC-offset servo sets
+the high-pass corner, and a small SystemVerilog sequencer switches that servo to a fast corner for
+the first 32 clock cycles after release, then back to its normal corner of about 90 kHz.
+
+The signal path is one common-emitter npn13G2 pair with rppd loads, whose tail current comes from a
+6-bit binary-weighted current DAC, so the gain is linear in the code. Emitter followers drive the
+two 1 pF ADC inputs, and a common-mode loop around a PMOS pass device holds the collectors at
+avdd - 0.52 V. Switches, mirrors and the servo use sg13_hv MOS.
+
+```
+  iref ──►┌──────────┐ nb_dac, nb_buf,  ┌──────────┐
+          │ pga_bias │ nb_srv, pb_srv   │ pga_dac  │◄── g[5:0] through pga_ls
+  pd ────►│          │─────────────────►└────┬─────┘
+          └──────────┘                       │ tail
+                               ┌─────────────▼──────────┐ cp, cn ┌──────────────────────┐
+  inp, inn ───────────────────►│ pga_gain: npn pair,     ├───────►│ pga_buf: followers,   ├──► outp, outn
+                               │ rppd loads from vtop    │◄───────┤ common-mode loop, pass│    (1 pF each)
+                               └─────────────▲──────────┘  vtop  └───────────┬──────────┘
+                                             │ correction current            │ sense
+                               ┌─────────────┴──────────┐  fast  ┌───────────▼──┐
+                               │ pga_servo: two low-     │◄───────│ pga_seq      │◄── clk, pd
+                               │ passes, preamp, Gm      │ pga_ls │ (dvdd)       │
+                               └─────────────────────────┘        └──────────────┘
+  pga_core is pga_gain and pga_buf in one cell, the one that will be drawn
+```
+
+## Pins
+
+| pin | direction | level | function |
+| --- | --- | --- | --- |
+| avdd | supply | 1.7 to 1.9 V | analog supply |
+| dvdd | supply | 1.08 to 1.32 V | sequencer and level-shifter inputs |
+| vss | ground | 0 V | common ground |
+| inp, inn | input | 1.15 V common mode | DC-coupled differential input from a 100 ohm differential source |
+| outp, outn | output | about avdd - 0.52 V - VBE | differential output into 1 pF each, pulled low in power-down |
+| iref | input | about 0.8 V | 10 uA reference current sunk by the macro, also in power-down |
+| clk | input | dvdd logic | 50 MHz sequencer clock |
+| pd | input | dvdd logic | 1 powers the macro down, acting without waiting for clk |
+| g0 to g5 | input | dvdd logic | gain code, 63 is the highest gain; changed only in power-down |
+
+The input must carry no signal while the servo is in its fast mode, from release until 700 ns
+after it. A tone present then is partly stored on the servo's filter capacitors at switch-back and
+decays with the normal-mode time constant. The operating range ends at 3 dB of gain compression
+(about 50 mV differential peak at the input at code 63 and -40 C). Harder drive at slow_cold takes
+the output followers past 1.5 V collector-emitter, up to 1.53 V at 150 mV (p1db bench at
+slow_cold, with its sweep run to 150 mV).
+
+## Results
+
+Every figure below comes from the transistor-level schematic netlist (no layout is drawn yet), run
+by `signoff sim signoff/pga.toml BENCH --corner CORNER` on 2026-12-20 with the cells of this
+revision. Offset and wake figures are 3 sigma of 30 and 20 fixed-seed mismatch samples. The
+corners are typ (tt, 1.8 V, 27 C), slow_hot (ss, 1.7 V, 125 C), fast_cold (ff, 1.9 V, -40 C) and
+slow_cold (ss, 1.7 V, -40 C); resistors, capacitors and the npn13G2 follow the process corner.
+
+| figure | bench | specification's limit | typ | slow_hot | fast_cold | slow_cold | status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| gain range, codes 0 to 63 (dB) | ac | 24 or more | 29.64 | 29.70 | 29.59 | 29.42 | met |
+| gain at code 63, 10 MHz (dB) | ac | not specified | 20.94 | 19.42 | 22.20 | 23.43 | |
+| -3 dB bandwidth at code 63 (MHz) | ac | 150 or more | 740 | 599 | 895 | 693 | met |
+| normal-mode high-pass corner (kHz) | ac | 200 or less | 93.5 | 66.0 | 127.3 | 74.3 | met |
+| wake-up error 1 us after release, 3 sigma (mV) | wake | within 10 | 0.070 | 0.061 | 0.109 | 0.073 | met |
+| output offset at code 63, 3 sigma (mV) | offset | within 30 | 4.00 | 5.25 | 3.67 | 3.64 | met |
+| power-down current at 125 C (uA) | pd | 2 or less | 0.077 | 0.025 | 0.317 | 0.025 | met, sequencer cells not simulated |
+| active power at code 63 (mW) | power | 10 or less at typ | 2.93 | 2.79 | 3.08 | 2.61 | met |
+| input noise at 10 MHz (nV/rtHz) | noise | 4 or less (stretch) | 1.82 | 2.41 | 1.41 | 1.49 | met |
+| output at 1 dB compression (Vpp) | p1db | 0.6 or more (stretch) | 0.798 | 0.879 | 0.715 | 0.814 | met |
+| function bench gain range (dB) | function | 24 or more | 29.74 | 29.74 | 29.77 | 29.53 | met |
+| collector common-mode settling (ns) | function | 500 or less | 95.8 | 111.8 | 85.8 | 110.0 | met |
+| largest npn13G2 VCE, settled, all codes and power-down (V) | headroom | 1.5 or less | 1.142 | 1.104 | 1.159 | 1.223 | met |
+| largest npn13G2 VCE through wake-up (V) | wake | 1.5 or less (own row) | 1.241 | 1.194 | 1.261 | 1.303 | met |
+| largest npn13G2 VCE, function bench (V) | function | 1.5 or less (own row) | 1.199 | 1.156 | 1.218 | 1.282 | met |
+| largest npn13G2 VCE up to 3 dB compression (V) | p1db | 1.5 or less (own row) | 1.362 | 1.388 | 1.390 | 1.473 | met |
+| common-mode loop phase margin (deg) | stab | 45 or more | 76.4 | 81.8 | 72.3 | 76.3 | met |
+| servo loop phase margin (deg) | stab | 45 or more | 62.2 | 61.5 | 61.6 | 62.6 | met |
+| servo DC loop gain | stab | 10 or more (plan target) | 22.4 | 14.7 | 25.4 | 29.2 | |
+| fast-mode high-pass corner (kHz) | ac | 3000 or more (plan target) | 5573 | 3031 | 7101 | 6456 | |
+| model gain error (dB) | model | 0.5 or less at typ | | | | | not built |
+| logic bench, reset test, flow | logic, flow | | | | | | not built |
+
+The model, the logic bench and reset test, the flow, the drawn core and the planted faults are not
+built yet. They stand in signoff/pending with their reasons, which CI prints after every run.
+
+doc/wake_typ.png shows the function bench at typ: both releases, the collector common mode and the
+differential output. It is made by scripts/plot_wake.py from that bench's record.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on the design machines, which runs every
+bench at the four corners with mismatch where the specification asks for it and holds each figure
+to the specification's limit. The last line of `signoff run` is the verdict, and only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Use
+
+On a fresh machine, with ngspice, xschem, Icarus Verilog, signoff and the IHP SG13G2 PDK under
+$PDK_ROOT, two commands do all the set-up and work.
+
+| command | what it does |
+| --- | --- |
+| `make function` | the main job: the function bench at typ, printing the gain at codes 63 and 0 and the common-mode settling, the wake bench at typ with 20 mismatch samples, printing the wake-up error, and the PNG of the wake-up waveforms in build/wake_typ.png |
+| `make check` | the test command: builds everything, runs `signoff run signoff/pga.toml` whole and the measurement tests (pytest) |
+
+CI runs `.ci/run`, which installs what it uses and calls `make check`, then prints signoff/pending.
+
+## Layout of the repository
+
+| folder | contents |
+| --- | --- |
+| cells | one SPICE subcircuit a block, with the reason for each size beside the device |
+| xschem | the top-level schematics pga and pga_amp and a symbol for each leaf; the build netlists them into build/pga.spice |
+| logic | the sequencer RTL and its ngspice co-simulation wrapper |
+| benches | the signoff benches, their shared sources, and benches/blocks, the block benches run by hand while designing (not run in CI) |
+| measure | the measurement code that the benches' post scripts run, tested in tests |
+| signoff | the configuration, the locked limits and the pending list |
+| doc | the design review, the design failures and the plots |
