@@ -27,7 +27,8 @@ added the cases at the end of the table.
      - high
      - The follower collectors hang from vtop, which only the pass device feeds. With the pass
        device off in power-down no npn13G2 has a path from avdd.
-     - pd bench at 125 C on every corner, printing each follower's current; headroom bench
+     - pd bench at 125 C on every corner, printing each follower's current (1.5 to 1.7 uA, drawn
+       from the input source through the pair's junctions, none from avdd); headroom bench
        including the power-down operating point
    * - A macro stuck in fast mode, or a servo pinned at its limit, passes every row, because a
        frozen output has no wake error and a 3 MHz high-pass costs only 0.4 dB at 10 MHz.

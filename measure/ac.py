@@ -2,7 +2,7 @@ import argparse
 import math
 import sys
 
-from measure.waveform import MeasureError, column, emit, read_table
+from measure.waveform import MeasureError, column, read_table, report
 
 REFERENCE = 10e6
 
@@ -62,14 +62,7 @@ def main(argv=None):
     parser.add_argument("--low", default="ac_c0.dat", help="lowest code, normal mode")
     parser.add_argument("--fast", default="ac_c63_fast.dat", help="highest code, fast mode")
     arguments = parser.parse_args(argv)
-    try:
-        figures = ac_figures(arguments.high, arguments.low, arguments.fast)
-    except MeasureError as error:
-        print(f"ac: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        emit(name, value)
-    return 0
+    return report("ac", lambda: ac_figures(arguments.high, arguments.low, arguments.fast))
 
 
 if __name__ == "__main__":

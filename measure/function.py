@@ -3,8 +3,8 @@ import math
 import sys
 
 from measure.sweep import extreme
-from measure.waveform import (MeasureError, column, crossings, emit, mean_between, read_table,
-                              settle_time, sine_amplitude)
+from measure.waveform import (MeasureError, column, crossings, mean_between, read_table,
+                              settle_time, sine_amplitude, report)
 from measure.wake import MODE_DEADLINE, STEER_LIMIT, mode_time
 
 TONE = 10e6
@@ -69,15 +69,12 @@ def main(argv=None):
     parser.add_argument("record", nargs="?", default="function.dat")
     parser.add_argument("--codes", default="63,0", help="gain code of each release, in order")
     arguments = parser.parse_args(argv)
-    try:
+
+    def compute():
         codes = [int(code) for code in arguments.codes.split(",")]
-        figures = function_figures(read_table(arguments.record), codes)
-    except (MeasureError, ValueError) as error:
-        print(f"function: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        emit(name, value)
-    return 0
+        return function_figures(read_table(arguments.record), codes)
+
+    return report("function", compute, errors=(ValueError,))
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@ import argparse
 import math
 import sys
 
-from measure.waveform import MeasureError, emit, locate
+from measure.waveform import MeasureError, locate, report
 
 
 def read_summary(path):
@@ -59,14 +59,7 @@ def main(argv=None):
     parser.add_argument("summary", nargs="?", default="noise_contributions.txt")
     parser.add_argument("--block", default="xservo", help="instance name of the block whose share is printed")
     arguments = parser.parse_args(argv)
-    try:
-        figures = noise_figures(read_summary(arguments.summary), arguments.block)
-    except MeasureError as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        emit(name, value)
-    return 0
+    return report("noise", lambda: noise_figures(read_summary(arguments.summary), arguments.block))
 
 
 if __name__ == "__main__":

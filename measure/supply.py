@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from measure.waveform import MeasureError, column, emit, mean_between, read_table
+from measure.waveform import MeasureError, column, mean_between, read_table, report
 
 
 def averages(table, start, stop, groups):
@@ -34,15 +34,12 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, required=True)
     parser.add_argument("groups", nargs="+", help="FIGURE=SCALE*COLUMN[+COLUMN]")
     arguments = parser.parse_args(argv)
-    try:
+
+    def compute():
         groups = dict(parse_group(text) for text in arguments.groups)
-        figures = averages(read_table(arguments.record), arguments.start, arguments.stop, groups)
-    except MeasureError as error:
-        print(f"supply: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        emit(name, value)
-    return 0
+        return averages(read_table(arguments.record), arguments.start, arguments.stop, groups)
+
+    return report("supply", compute)
 
 
 if __name__ == "__main__":

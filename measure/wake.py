@@ -2,8 +2,8 @@ import argparse
 import sys
 
 from measure.sweep import extreme
-from measure.waveform import (MeasureError, column, crossings, emit, mean_between, read_table,
-                              value_at)
+from measure.waveform import (MeasureError, column, crossings, mean_between, read_table,
+                              value_at, report)
 
 WAKE_TIME = 1e-6
 SETTLED_WINDOW = 0.5e-6
@@ -57,14 +57,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="wake-up settling error from the wake bench's record")
     parser.add_argument("record", nargs="?", default="wake.dat")
     arguments = parser.parse_args(argv)
-    try:
-        figures = wake_figures(read_table(arguments.record))
-    except MeasureError as error:
-        print(f"wake: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        emit(name, value)
-    return 0
+    return report("wake", lambda: wake_figures(read_table(arguments.record)))
 
 
 if __name__ == "__main__":

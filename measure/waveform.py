@@ -1,5 +1,6 @@
 import math
 import os
+import sys
 
 
 class MeasureError(Exception):
@@ -120,3 +121,15 @@ def crossings(times, values, level, rising):
 
 def emit(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def report(tool, compute, errors=()):
+    """Print the figures that compute returns, or the reason it failed; the exit status."""
+    try:
+        figures = compute()
+    except (MeasureError, *errors) as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        emit(name, value)
+    return 0

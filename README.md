@@ -106,6 +106,8 @@ $PDK_ROOT, two commands do all the set-up and work.
 | `make check` | the test command: builds everything, runs `signoff run signoff/pga.toml` whole and the measurement tests (pytest) |
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`, then prints signoff/pending.
+On a clean clone with 8 cores the spec check of `signoff run` took 668 s and the whole of `.ci/run`
+about 16 minutes (2026-12-20); the verdict was SIGNOFF OPEN, with only the pending rows failing.
 
 ## Layout of the repository
 
