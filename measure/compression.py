@@ -1,10 +1,11 @@
 import argparse
 import glob
 import math
+import os
 import sys
 
 from measure.sweep import extreme
-from measure.waveform import MeasureError, column, emit, locate, read_table, sine_amplitude
+from measure.waveform import MeasureError, column, locate, read_table, report, sine_amplitude
 
 TONE = 10e6
 SETTLE = 0.3e-6
@@ -24,10 +25,6 @@ def records(paths):
                      sine_amplitude(times, column(table, "vout"), TONE, start, stop),
                      extreme(table, "vce_", lambda a, b: a > b)[0]))
     return sorted(rows)
-
-
-def amplitudes(paths):
-    return [(inp, out) for inp, out, _ in records(paths)]
 
 
 def peak_vce(rows, range_db=RANGE_DB):
@@ -52,23 +49,23 @@ def compression_point(points, limit_db=1.0):
     raise MeasureError(f"gain fell only {small - min(gains):.2f} dB over the amplitudes run")
 
 
+def compression_figures(paths):
+    if not paths:
+        raise MeasureError("no p1db records")
+    rows = records(paths)
+    points = [(inp, out) for inp, out, _ in rows]
+    return {"vout_vpp": compression_point(points),
+            "gain_small_db": 20 * math.log10(points[0][1] / points[0][0]),
+            "vce_peak_v": peak_vce(rows)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="output at 1 dB compression from the p1db bench's records")
     parser.add_argument("records", nargs="*", default=["p1db_*.dat"], help="records or patterns")
     arguments = parser.parse_args(argv)
-    try:
-        paths = sorted({path for pattern in arguments.records for path in glob.glob(locate(pattern))})
-        if not paths:
-            raise MeasureError(f"no records match {' '.join(arguments.records)}")
-        rows = records(paths)
-        points = [(inp, out) for inp, out, _ in rows]
-        emit("vout_vpp", compression_point(points))
-        emit("gain_small_db", 20 * math.log10(points[0][1] / points[0][0]))
-        emit("vce_peak_v", peak_vce(rows))
-    except MeasureError as error:
-        print(f"p1db: {error}", file=sys.stderr)
-        return 1
-    return 0
+    # absolute, so that read_table does not prefix the run folder a second time
+    paths = sorted({os.path.abspath(path) for pattern in arguments.records for path in glob.glob(locate(pattern))})
+    return report("p1db", lambda: compression_figures(paths))
 
 
 if __name__ == "__main__":

@@ -258,6 +258,10 @@ def test_compression_point_interpolates():
     assert compression.compression_point(points) == pytest.approx(2 * expected_peak, rel=1e-6)
 
 
+def test_compression_refuses_missing_records(tmp_path):
+    assert compression.main([str(tmp_path / "p1db_*.dat")]) == 1
+
+
 def test_compression_needs_enough_drive():
     with pytest.raises(MeasureError):
         compression.compression_point([(0.01, 0.1), (0.02, 0.2), (0.03, 0.3)])
@@ -270,10 +274,10 @@ def test_compression_reads_tone_records(tmp_path):
         write_table(tmp_path / f"p1db_{index}.dat",
                     {"time": times, "vin": [amplitude * math.sin(2 * math.pi * 10e6 * t) for t in times], "vout": out,
                      "vce_max": [1.0 + amplitude] * len(times)})
-    points = compression.amplitudes(sorted(str(path) for path in tmp_path.glob("p1db_*.dat")))
+    rows = compression.records(sorted(str(path) for path in tmp_path.glob("p1db_*.dat")))
+    points = [(inp, out) for inp, out, _ in rows]
     assert points[0][1] / points[0][0] == pytest.approx(5.0, rel=0.01)
     assert 0.3 < compression.compression_point(points) < 1.0
-    rows = compression.records(sorted(str(path) for path in tmp_path.glob("p1db_*.dat")))
     drops = [20 * math.log10(5.0) - 20 * math.log10(out / inp) for inp, out, _ in rows]
     expected = max(vce for (_, _, vce), drop in zip(rows, drops) if drop <= 3.0)
     assert drops[-1] > 3.0
