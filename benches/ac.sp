@@ -3,15 +3,8 @@ ac bench: gain, corners and dc rejection at codes 0 and 63
 .include benches/include/sources.spice
 .include benches/include/code.spice
 .include build/pga.spice
-.include cells/pga_core.spice
 
-* pd low, fast mode from a pin so that both modes can be swept
-Vpds pds 0 0
-Rpd pds pd 100
-Vfasts fasts 0 {fastmode * vdig}
-Rfast fasts fast 100
-
-xdut avdd dvdd 0 inp inn outp outn outp outn iref pd fast g0 g1 g2 g3 g4 g5 pga_amp
+.include benches/include/amp.spice
 
 .control
 set wr_singlescale

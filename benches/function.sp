@@ -5,7 +5,6 @@ function bench: two releases, codes 63 then 0, each counted by the sequencer and
 .include benches/include/clock.spice
 .include build/pga.spice
 .include build/pga_seq.spice
-.include cells/pga_core.spice
 
 * releases just after the clock edges at 100 ns and 3.5 us, power-down from 3.1 us, code change at 3.3 us,
 * and the tone only once each count is done, as the radar's chirp starts after wake-up

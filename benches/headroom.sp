@@ -2,7 +2,6 @@ headroom bench: collector-emitter voltages at all 64 codes and in power-down, pa
 .param inac=0 tonea=0 toneb=1 tonec=1 vamp=0 ftone=10Meg
 .include benches/include/sources.spice
 .include build/pga.spice
-.include cells/pga_core.spice
 
 * the code is swept as one source, decoded into dvdd-level bits
 Vcode code 0 0
@@ -26,7 +25,7 @@ Rpd pds pd 100
 Vfasts fasts 0 0
 Rfast fasts fast 100
 
-xdut avdd dvdd 0 inp inn outp outn outp outn iref pd fast g0 g1 g2 g3 g4 g5 pga_amp
+xdut avdd dvdd 0 inp inn outp outn outp outn iref pd fast g0 g1 g2 g3 g4 g5 vtop vtop pga_amp
 
 .control
 set wr_singlescale
@@ -36,10 +35,10 @@ dc Vcode 0 63 1 Vpdshare 0 1 1
 let code = v(code)
 let vce_pairp = v(xdut.cp) - v(xdut.tail)
 let vce_pairn = v(xdut.cn) - v(xdut.tail)
-let vce_followp = v(xdut.vtop) - v(outp)
-let vce_follown = v(xdut.vtop) - v(outn)
+let vce_followp = v(vtop) - v(outp)
+let vce_follown = v(vtop) - v(outn)
 * the pass device's headroom matters only while active, so power-down rows read as 1 V
-let vds_pass = (v(avdd) - v(xdut.vtop)) * (1 - v(pdshare)) + v(pdshare)
+let vds_pass = (v(avdd) - v(vtop)) * (1 - v(pdshare)) + v(pdshare)
 wrdata headroom.dat code vce_pairp vce_pairn vce_followp vce_follown vds_pass
 .endc
 .end

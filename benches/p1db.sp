@@ -1,16 +1,10 @@
 p1db bench: output at 1 dB compression, 10 MHz, code 63
-.param inac=0 tonea=0 toneb=1 tonec=1 codea=63 codeb=63 tcode=1 vamp=2m ftone=10Meg
+.param inac=0 tonea=0 toneb=1 tonec=1 codea=63 codeb=63 tcode=1 vamp=2m ftone=10Meg fastmode=0
 .include benches/include/sources.spice
 .include benches/include/code.spice
 .include build/pga.spice
-.include cells/pga_core.spice
 
-Vpds pds 0 0
-Rpd pds pd 100
-Vfasts fasts 0 0
-Rfast fasts fast 100
-
-xdut avdd dvdd 0 inp inn outp outn outp outn iref pd fast g0 g1 g2 g3 g4 g5 pga_amp
+.include benches/include/amp.spice
 
 .control
 set wr_singlescale
@@ -27,8 +21,8 @@ foreach amplitude 2m 2.67m 3.56m 4.74m 6.32m 8.43m 11.2m 15m 20m 26.7m 35.6m 47.
   let vout = v(outp) - v(outn)
   let vce_pairp = v(xdut.cp) - v(xdut.tail)
   let vce_pairn = v(xdut.cn) - v(xdut.tail)
-  let vce_followp = v(xdut.vtop) - v(outp)
-  let vce_follown = v(xdut.vtop) - v(outn)
+  let vce_followp = v(vtop) - v(outp)
+  let vce_follown = v(vtop) - v(outn)
   wrdata p1db_{$&step}.dat vin vout vce_pairp vce_pairn vce_followp vce_follown
   let step = step + 1
   destroy

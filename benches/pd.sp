@@ -5,7 +5,6 @@ pd bench: supply current while powered down, clock running, inputs held at 1.15 
 .include benches/include/clock.spice
 .include build/pga.spice
 .include build/pga_seq.spice
-.include cells/pga_core.spice
 
 Vpds pds 0 {vdig}
 Rpd pds pd 100

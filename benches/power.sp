@@ -5,7 +5,6 @@ power bench: active power from every supply at code 63, settled, normal mode
 .include benches/include/clock.spice
 .include build/pga.spice
 .include build/pga_seq.spice
-.include cells/pga_core.spice
 
 * release on the clock edge at 100 ns
 Vpds pds 0 pwl(0 {vdig} 100.3n {vdig} 100.5n 0)

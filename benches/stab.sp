@@ -3,27 +3,16 @@ stab bench: common-mode loop and differential offset servo loop gains
 .include benches/include/sources.spice
 .include benches/include/code.spice
 
+.include build/pga.spice
+
 Vpds pds 0 0
 Rpd pds pd 100
 Vfasts fasts 0 {fastmode * vdig}
 Rfast fasts fast 100
 
-* the amplifier assembled from its leaves, so that both loops can be broken
-xls_pd pd pdh pdhb avdd dvdd 0 pga_ls
-xls_fast fast fsh fshb avdd dvdd 0 pga_ls
-xls_g0 g0 gh0 ghb0 avdd dvdd 0 pga_ls
-xls_g1 g1 gh1 ghb1 avdd dvdd 0 pga_ls
-xls_g2 g2 gh2 ghb2 avdd dvdd 0 pga_ls
-xls_g3 g3 gh3 ghb3 avdd dvdd 0 pga_ls
-xls_g4 g4 gh4 ghb4 avdd dvdd 0 pga_ls
-xls_g5 g5 gh5 ghb5 avdd dvdd 0 pga_ls
-xbias iref pdh pdhb nb_dac nb_buf nb_srv pb_srv avdd 0 pga_bias
-xdac tail gh0 gh1 gh2 gh3 gh4 gh5 ghb0 ghb1 ghb2 ghb3 ghb4 ghb5 nb_dac avdd 0 pga_dac
-xgain inp inn cp cn vtopg tail 0 pga_gain
-xbuf cp cn outp outn vtopb nb_buf pdh pdhb avdd 0 pga_buf
-xservo senp senn cp cn fsh fshb pdh pdhb nb_srv pb_srv avdd 0 pga_servo
+xdut avdd dvdd 0 inp inn outp outn senp senn iref pd fast g0 g1 g2 g3 g4 g5 vtopb vtopg pga_amp
 
-* common-mode loop probe: the pass device and followers drive vtopb, the loads take vtopg
+* common-mode loop probe between the pass device (vtopb) and the loads' top (vtopg), which pga joins
 Vcmprobe vtopb vtopg dc 0 ac {vprobe}
 Icmprobe 0 vtopb dc 0 ac {iprobe}
 

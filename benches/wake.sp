@@ -5,7 +5,6 @@ wake bench: settling 1 us after power-down release, code 63, sequencer running
 .include benches/include/clock.spice
 .include build/pga.spice
 .include build/pga_seq.spice
-.include cells/pga_core.spice
 
 * pd comes from a register on clk, so it falls just after the edge at 100 ns
 Vpds pds 0 pwl(0 {vdig} 100.3n {vdig} 100.5n 0)

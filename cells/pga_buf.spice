@@ -6,8 +6,6 @@ xqfp vtop cp outp vss npn13G2 Nx=2 ; 0.35 mA, low density keeps vbe and self-hea
 xqfn vtop cn outn vss npn13G2 Nx=2 ; 0.35 mA, low density keeps vbe and self-heating small
 xmsp outp nb_buf vss vss sg13_hv_nmos w=192u l=1u ng=24 ad=36.48p as=38.88p pd=201.1u ps=217.7u ; 48 units, 0.35 mA at the output vds
 xmsn outn nb_buf vss vss sg13_hv_nmos w=192u l=1u ng=24 ad=36.48p as=38.88p pd=201.1u ps=217.7u ; 48 units, 0.35 mA at the output vds
-cwop outp vss 30f ; estimated wire load
-cwon outn vss 30f ; estimated wire load
 
 * output pull-downs
 xmdp outp pdh vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; empties 1 pF within a few ns
@@ -34,7 +32,6 @@ xcc gate vtop cap_cmim w=30u l=30u ; 1.35 pF, crossover 20 to 40 MHz
 
 * pass device
 xmpass vtop gate avdd avdd sg13_hv_pmos w=480u l=0.45u ng=48 ad=91.2p as=94.2p pd=498.2u ps=518.8u ; 1.22 mA at 0.15 V with the gate above 0.7 V at slow_cold
-cwtop vtop vss 50f ; estimated wire load
 
 * power-down
 xmoff gate pdhb avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; holds the pass device off

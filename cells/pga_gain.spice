@@ -1,4 +1,4 @@
-.subckt pga_gain inp inn cp cn vtop tail vss
+.subckt pga_gain inp inn cp cn vload tail vss
 
 * input pair, cp side
 xqp1 cp inn tail vss npn13G2 Nx=1 ; unit device, each its own mismatch draw
@@ -21,12 +21,9 @@ xqn7 cn inp tail vss npn13G2 Nx=1 ; unit device, each its own mismatch draw
 xqn8 cn inp tail vss npn13G2 Nx=1 ; unit device, each its own mismatch draw
 
 * loads
-xrp1 vtop loadp vss rppd w=2u l=4.65u b=0 ; half of 1.27 kohm, 0.33 V at 260 uA
+xrp1 vload loadp vss rppd w=2u l=4.65u b=0 ; half of 1.27 kohm, 0.33 V at 260 uA
 xrp2 loadp cp vss rppd w=2u l=4.65u b=0 ; half of 1.27 kohm, 0.33 V at 260 uA
-xrn1 vtop loadn vss rppd w=2u l=4.65u b=0 ; half of 1.27 kohm, 0.33 V at 260 uA
+xrn1 vload loadn vss rppd w=2u l=4.65u b=0 ; half of 1.27 kohm, 0.33 V at 260 uA
 xrn2 loadn cn vss rppd w=2u l=4.65u b=0 ; half of 1.27 kohm, 0.33 V at 260 uA
-
-cwp cp vss 20f ; estimated wire load
-cwn cn vss 20f ; estimated wire load
 
 .ends pga_gain

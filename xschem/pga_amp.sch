@@ -22,6 +22,8 @@ C {ipin.sym} -400 280 0 0 {name=p15 lab=g2}
 C {ipin.sym} -400 300 0 0 {name=p16 lab=g3}
 C {ipin.sym} -400 320 0 0 {name=p17 lab=g4}
 C {ipin.sym} -400 340 0 0 {name=p18 lab=g5}
+C {opin.sym} -400 360 0 0 {name=p19 lab=vtop}
+C {ipin.sym} -400 380 0 0 {name=p20 lab=vload}
 C {pga_ls.sym} 0 0 0 0 {name=xls_pd}
 C {lab_pin.sym} -100 -10 0 0 {name=l_xls_pd_in lab=pd}
 C {lab_pin.sym} 100 -10 0 1 {name=l_xls_pd_out lab=pdh}
@@ -117,6 +119,7 @@ C {lab_pin.sym} 900 850 0 1 {name=l_xcore_tail lab=tail}
 C {lab_pin.sym} 700 790 0 0 {name=l_xcore_nb_buf lab=nb_buf}
 C {lab_pin.sym} 700 810 0 0 {name=l_xcore_pdh lab=pdh}
 C {lab_pin.sym} 700 830 0 0 {name=l_xcore_pdhb lab=pdhb}
+C {lab_pin.sym} 700 850 0 0 {name=l_xcore_vload lab=vload}
 C {lab_pin.sym} 760 890 0 0 {name=l_xcore_avdd lab=avdd}
 C {lab_pin.sym} 800 890 0 0 {name=l_xcore_vss lab=vss}
 C {pga_servo.sym} 1200 800 0 0 {name=xservo}
@@ -132,3 +135,19 @@ C {lab_pin.sym} 1100 850 0 0 {name=l_xservo_nb_srv lab=nb_srv}
 C {lab_pin.sym} 1100 870 0 0 {name=l_xservo_pb_srv lab=pb_srv}
 C {lab_pin.sym} 1160 910 0 0 {name=l_xservo_avdd lab=avdd}
 C {lab_pin.sym} 1200 910 0 0 {name=l_xservo_vss lab=vss}
+T {estimated wire loads of the core} 780 1020 0 0 0.4 0.4 {}
+C {capa.sym} 800 1100 0 0 {name=Cwire_cp m=1 value=20f}
+C {lab_pin.sym} 800 1070 0 0 {name=l_cwire_cp_top lab=cp}
+C {lab_pin.sym} 800 1130 0 0 {name=l_cwire_cp_bottom lab=vss}
+C {capa.sym} 900 1100 0 0 {name=Cwire_cn m=1 value=20f}
+C {lab_pin.sym} 900 1070 0 0 {name=l_cwire_cn_top lab=cn}
+C {lab_pin.sym} 900 1130 0 0 {name=l_cwire_cn_bottom lab=vss}
+C {capa.sym} 1000 1100 0 0 {name=Cwire_outp m=1 value=30f}
+C {lab_pin.sym} 1000 1070 0 0 {name=l_cwire_outp_top lab=outp}
+C {lab_pin.sym} 1000 1130 0 0 {name=l_cwire_outp_bottom lab=vss}
+C {capa.sym} 1100 1100 0 0 {name=Cwire_outn m=1 value=30f}
+C {lab_pin.sym} 1100 1070 0 0 {name=l_cwire_outn_top lab=outn}
+C {lab_pin.sym} 1100 1130 0 0 {name=l_cwire_outn_bottom lab=vss}
+C {capa.sym} 1200 1100 0 0 {name=Cwire_vtop m=1 value=50f}
+C {lab_pin.sym} 1200 1070 0 0 {name=l_cwire_vtop_top lab=vtop}
+C {lab_pin.sym} 1200 1130 0 0 {name=l_cwire_vtop_bottom lab=vss}

@@ -62,5 +62,11 @@ T {g4} -75 94 0 0 0.15 0.15 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=g5 dir=in}
 L 4 -100 120 -80 120 {}
 T {g5} -75 114 0 0 0.15 0.15 {}
+B 5 97.5 -82.5 102.5 -77.5 {name=vtop dir=out}
+L 4 80 -80 100 -80 {}
+T {vtop} 75 -86 0 1 0.15 0.15 {}
+B 5 97.5 -62.5 102.5 -57.5 {name=vload dir=in}
+L 4 80 -60 100 -60 {}
+T {vload} 75 -66 0 1 0.15 0.15 {}
 T {@symname} -75 -160 0 0 0.25 0.25 {}
 T {@name} -75 -175 0 0 0.2 0.2 {}

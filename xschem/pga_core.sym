@@ -41,6 +41,9 @@ T {pdh} -75 4 0 0 0.15 0.15 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=pdhb dir=in}
 L 4 -100 30 -80 30 {}
 T {pdhb} -75 24 0 0 0.15 0.15 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=vload dir=in}
+L 4 -100 50 -80 50 {}
+T {vload} -75 44 0 0 0.15 0.15 {}
 B 5 -42.5 87.5 -37.5 92.5 {name=avdd dir=inout}
 L 4 -40 70 -40 90 {}
 T {avdd} -37 54 0 0 0.15 0.15 {}
