@@ -1,10 +1,11 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 PDK_ROOT ?= /opt/pdk
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all setup netlist rtl function test signoff check clean
+.PHONY: all setup netlist rtl layout function test signoff check clean
 
-all: setup netlist rtl
+all: setup netlist rtl layout
 
 setup: build/.setup
 
@@ -30,6 +31,12 @@ build/pga_seq.vvp: logic/pga_seq.sv
 build/pga_seq.spice: logic/pga_seq_cosim.spice
 	mkdir -p build
 	sed -e 's|@ROOT@|$(CURDIR)|g' -e 's|@PDK_ROOT@|$(PDK_ROOT)|g' $< > $@
+
+layout: build/gds/pga_core.gds
+
+build/gds/pga_core.gds: layout/pga_core.py
+	mkdir -p build/gds
+	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/pga_core.py $@
 
 function: all
 	signoff sim signoff/pga.toml function --corner typ

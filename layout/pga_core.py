@@ -1,0 +1,401 @@
+import os
+import sys
+
+kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("pga_core")
+LAYERS = {"TopMetal1": (126, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "GatPoly": (5, 0),
+          "Cont": (6, 0), "NWell": (31, 0)}
+TEXTS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25)}
+cells = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in cells:
+        cells[key] = layout.create_cell(name, "SG13_dev", params)
+    return cells[key]
+
+
+def place(name, x, y, mirror=False, rotation=0, **params):
+    cell = pcell(name, **params)
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, mirror, x, y)))
+
+
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def hwire(layer, x1, x2, y, width=0.4):
+    rect(layer, x1, y - width / 2, x2, y + width / 2)
+
+
+def vwire(layer, x, y1, y2, width=0.4):
+    rect(layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def via(bottom, upper, x, y, columns=1, rows=1):
+    place("via_stack", x, y, b_layer=bottom, t_layer=upper, vn_columns=columns, vn_rows=rows)
+    metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+    for metal in metals[metals.index(bottom) + 1:metals.index(upper)]:
+        rect(metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def label(layer, text, x, y):
+    top.shapes(layout.layer(*TEXTS[layer])).insert(db.DText(text, x, y))
+
+
+def ptap(x1, y1, x2, y2):
+    place("ptap1", x1, y1, w=f"{x2 - x1:.2f}u", l=f"{y2 - y1:.2f}u")
+
+
+def ring(x1, y1, x2, y2, width=0.78):
+    ptap(x1, y1, x2, y1 + width)
+    ptap(x1, y2 - width, x2, y2)
+    ptap(x1, y1 + width, x1 + width, y2 - width)
+    ptap(x2 - width, y1 + width, x2, y2 - width)
+    inner = width - 0.1
+    rect("Metal1", x1 + 0.1, y1 + 0.1, x1 + inner, y2 - 0.1)
+    rect("Metal1", x2 - 0.1, y1 + 0.1, x2 - inner, y2 - 0.1)
+    rect("Metal1", x1 + 0.1, y1 + 0.1, x2 - 0.1, y1 + inner)
+    rect("Metal1", x1 + 0.1, y2 - 0.1, x2 - 0.1, y2 - inner)
+
+
+def mos_row(kind, w, l, ng, x, y0, sign, units, buses, gates, gap=0.5):
+    """A row of MOS units, drawn outward from y0 in the direction of sign, each
+    unit given as (gate, drain, source) with drains on the odd stripes. Buses and
+    gates map a net to (layer, distance from y0[, width]) and run the length of
+    the row; a gate on Metal1 stays on the line of gate bars."""
+    finger = w / ng
+    pitch = l + 0.38
+    width = ng * pitch + 0.3
+    end = x + len(units) * (width + gap) - gap
+    used = set()
+    for index, (gate, drain, source) in enumerate(units):
+        left = x + index * (width + gap)
+        place(kind, left, y0, mirror=sign < 0, w=f"{w}u", l=f"{l}u", ng=ng)
+        first, last = left + 0.34, left + 0.34 + (ng - 1) * pitch + l
+        rect("GatPoly", first, y0 + sign * (finger + 0.18), last, y0 + sign * (finger + 0.62))
+        for finger_index in range(ng):
+            centre = first + finger_index * pitch + l / 2
+            rect("Cont", centre - 0.08, y0 + sign * (finger + 0.32), centre + 0.08, y0 + sign * (finger + 0.48))
+        rect("Metal1", first, y0 + sign * (finger + 0.25), last, y0 + sign * (finger + 0.55))
+        layer, distance = gates[gate][:2]
+        if layer != "Metal1":
+            stub = (first + last) / 2
+            vwire("Metal1", stub, y0 + sign * (finger + 0.4), y0 + sign * distance, 0.3)
+            via("Metal1", layer, stub, y0 + sign * distance)
+        for stripe in range(ng + 1):
+            net = drain if stripe % 2 else source
+            via("Metal1", buses[net][0], left + 0.15 + stripe * pitch, y0 + sign * buses[net][1])
+        used |= {(gate, gates[gate]), (drain, buses[drain]), (source, buses[source])}
+    for net, (layer, distance, *size) in used:
+        if layer == "Metal1":
+            hwire(layer, x + 0.34, end - 0.34, y0 + sign * (finger + 0.4), 0.3)
+        else:
+            hwire(layer, x - 0.3, end + 0.3, y0 + sign * distance, size[0] if size else 0.4)
+    return end
+
+
+# input pair: upper row as drawn, lower row mirrored about y = 0, A drives cp from inn, B drives cn from inp
+NPN_PITCH = 6.7
+ROW = 3.33
+upper = "DABBAABBAD"
+lower = "DBAABBAABD"
+collector = {("A", 1): 5.53, ("B", 1): 7.93, ("B", -1): -5.53, ("A", -1): -7.93}
+base = {"A": 0.9, "B": -0.9}
+for column, sides in enumerate(zip(upper, lower)):
+    x = column * NPN_PITCH
+    for side, sign in zip(sides, (1, -1)):
+        place("npn13G2", x, sign * ROW, mirror=sign < 0, Nx=1)
+        if side == "D":
+            rect("Metal1", x - 0.975, sign * (ROW - 1.26), x + 0.975, sign * (ROW + 1.25))
+            hwire("Metal1", x, x - 4.4 if column == 0 else x + 4.4, sign * ROW, 0.6)
+            continue
+
+        # collector up (or down) to its track
+        track = collector[(side, sign)]
+        via("Metal1", "Metal2", x, sign * (ROW + 1.13))
+        vwire("Metal2", x, sign * (ROW + 1.13), track, 0.29)
+        via("Metal2", "Metal3", x, track)
+
+        # emitter onto the tail bar
+        via("Metal2", "Metal3", x, sign * ROW)
+
+        # base toward the axis; the two long stubs of one column sit apart
+        target = base[side]
+        near = (target > 0) == (sign > 0)
+        stub = x if near else x - 0.5 * sign
+        vwire("Metal1", stub, sign * (ROW - 1.14), target, 0.3)
+        via("Metal1", "Metal2", stub, target)
+
+last = (len(upper) - 2) * NPN_PITCH
+for sign in (1, -1):
+    hwire("Metal3", -1.0, last + 0.45, sign * ROW, 0.6)
+for y in collector.values():
+    hwire("Metal3", NPN_PITCH - 0.3, last + 0.3, y)
+for y in base.values():
+    hwire("Metal2", -8.0, last + 0.5, y)
+
+# tail joins the two rows at the left and leaves the ring on metal 3
+vwire("Metal3", -1.0, -ROW - 0.3, ROW + 0.3, 0.6)
+hwire("Metal3", -8.0, -1.0, 0, 0.6)
+
+pair_right = (len(upper) - 1) * NPN_PITCH + 3.35
+ring(-3.35 - 1.38, -9.3, pair_right + 1.38, 9.3)
+
+# collectors join across the axis right of the ring; cp stays above cn's track ends
+CP_X, CN_X, CP_Y = pair_right + 2.35, pair_right + 3.35, 9.85
+for y in collector.values():
+    hwire("Metal3", last, CP_X if y in (collector[("A", 1)], collector[("A", -1)]) else CN_X, y)
+for x, y in ((CP_X, collector[("A", 1)]), (CP_X, collector[("A", -1)]), (CN_X, collector[("B", 1)]),
+             (CN_X, collector[("B", -1)])):
+    via("Metal3", "Metal4", x, y)
+vwire("Metal4", CP_X, collector[("A", -1)], CP_Y)
+vwire("Metal4", CN_X, -CP_Y, collector[("B", 1)])
+CP_END = 160.0
+
+# loads: rn1 and rp2 above the axis, rp1 and rn2 below, dummies at the row ends
+LOAD_PITCH = 3.2
+LOAD_INNER = 1.6
+load_x = [CN_X + 1.2 + index * LOAD_PITCH for index in range(4)]
+for index, x in enumerate(load_x):
+    for sign in (1, -1):
+        place("rppd", x, sign * LOAD_INNER, mirror=sign < 0, w="2u", l="4.65u", b=0)
+    if index in (0, 3):
+        vwire("Metal1", x + 1.0, -LOAD_INNER - 4.93, LOAD_INNER + 4.93, 0.6)
+        hwire("Metal1", x + 1.0, pair_right + 0.6 if index == 0 else x + 4.0, 0, 0.6)
+head = LOAD_INNER - 0.28
+tip = LOAD_INNER + 4.93
+left, right = load_x[1] + 1.0, load_x[2] + 1.0
+
+# loadn from rn1 (upper left) to rn2 (lower right), loadp from rp1 (lower left) to rp2 (upper right)
+for sign, offset in ((1, -0.5), (-1, 0.5)):
+    via("Metal1", "Metal2", left, sign * head)
+    vwire("Metal2", left, sign * head, sign * 0.5, 0.3)
+    hwire("Metal2", left, right + offset, sign * 0.5, 0.3)
+    via("Metal2", "Metal3", right + offset, sign * 0.5)
+    vwire("Metal3", right + offset, sign * 0.5, -sign * head, 0.3)
+    via("Metal1", "Metal3", right + offset, -sign * head)
+
+# vload on the outer ends of rn1 and rp1, cp and cn on rp2 and rn2
+vwire("Metal3", left, -tip, tip)
+for sign in (1, -1):
+    via("Metal1", "Metal3", left, sign * tip)
+via("Metal1", "Metal4", right, tip)
+vwire("Metal4", right, tip, CP_Y)
+via("Metal1", "Metal4", right, -tip)
+vwire("Metal4", right, -tip, -CP_Y)
+
+# followers, collectors toward the axis, bases outward
+FOLLOWER_X = load_x[3] + 2.2 + 2.6 + 3.35
+FOLLOWER_Y = 4.0
+ptap(load_x[3] + 2.8, -12.61, load_x[3] + 3.58, 7.5)
+emitter = FOLLOWER_X + 0.925
+for sign in (1, -1):
+    place("npn13G2", FOLLOWER_X, sign * FOLLOWER_Y, mirror=sign > 0, Nx=2)
+    vwire("Metal1", emitter, sign * (FOLLOWER_Y + 1.14), sign * (FOLLOWER_Y + 1.8), 0.5)
+    via("Metal1", "Metal4", emitter, sign * (FOLLOWER_Y + 1.7))
+    vwire("Metal4", emitter, sign * (FOLLOWER_Y + 1.7), sign * CP_Y)
+vwire("Metal1", emitter, -FOLLOWER_Y + 1.02, FOLLOWER_Y - 1.02, 1.5)
+
+# common-mode sense, each rhigh from its collector to the shared sense node
+SENSE_LEFT = FOLLOWER_X - 2.0
+for sign in (1, -1):
+    place("rhigh", SENSE_LEFT + 10.0, sign * CP_Y - 0.25, rotation=1, w="0.5u", l="10u", b=0)
+    via("Metal1", "Metal4", SENSE_LEFT - 0.28, sign * CP_Y)
+    via("Metal1", "Metal2", SENSE_LEFT + 10.28, sign * CP_Y)
+SENSE_X = SENSE_LEFT + 10.28
+vwire("Metal2", SENSE_X, -CP_Y, CP_Y, 0.3)
+for sign in (1, -1):
+    hwire("Metal4", CP_X if sign > 0 else CN_X, emitter + 0.2, sign * CP_Y)
+
+# output sinks: PNNP over NPPN, outputs on metal 3 like the collectors
+SINK_INNER = 1.4
+out_track = {("p", 1): FOLLOWER_Y, ("n", 1): 6.3, ("n", -1): FOLLOWER_Y, ("p", -1): 6.3}
+sink_x = SENSE_X + 3.0
+for sign, order in ((1, "pnnp"), (-1, "nppn")):
+    buses = {"vss": ("Metal2", 0.8, 0.6), "outp": ("Metal3", out_track[("p", sign)] - SINK_INNER),
+             "outn": ("Metal3", out_track[("n", sign)] - SINK_INNER)}
+    units = [("nb_buf", "out" + side, "vss") for side in order]
+    sink_end = mos_row("nmosHV", 48, 1, 6, sink_x, sign * SINK_INNER, sign, units, buses, {"nb_buf": ("Metal1", 0)})
+ptap(sink_x, -0.39, sink_end, 0.39)
+for x in (sink_x - 0.5, sink_end + 0.5):
+    vwire("Metal2", x, -SINK_INNER - 1.1, SINK_INNER + 1.1, 0.6)
+    hwire("Metal2", x, sink_x + 0.3 if x < sink_x else sink_end - 0.3, 0, 0.6)
+
+# outputs: follower emitters straight onto their near tracks, far tracks joined left of the sinks
+OUTP_X, OUTN_X = sink_x - 2.4, sink_x - 1.5
+for sign in (1, -1):
+    via("Metal2", "Metal3", emitter, sign * FOLLOWER_Y)
+    hwire("Metal3", emitter, sink_x, sign * FOLLOWER_Y)
+    hwire("Metal3", OUTP_X if sign < 0 else OUTN_X, sink_x, sign * 6.3)
+via("Metal3", "Metal4", OUTP_X, FOLLOWER_Y)
+via("Metal3", "Metal4", OUTP_X, -6.3)
+vwire("Metal4", OUTP_X, -6.3, FOLLOWER_Y)
+via("Metal3", "Metal4", OUTN_X, -FOLLOWER_Y)
+via("Metal3", "Metal4", OUTN_X, 6.3)
+vwire("Metal4", OUTN_X, -FOLLOWER_Y, 6.3)
+
+# output pull-downs at the sink row ends
+PULLDOWN_X = sink_end + 1.5
+PDH_X = PULLDOWN_X + 2.0
+for sign, side in ((1, "outp"), (-1, "outn")):
+    mos_row("nmosHV", 2, 0.45, 1, PULLDOWN_X, sign * SINK_INNER, sign, [("pdh", side, "vss")],
+            {side: ("Metal3", 1.5), "vss": ("Metal2", 0.5)}, {"pdh": ("Metal2", 3.3)})
+    vwire("Metal3", PULLDOWN_X + 0.98, sign * (SINK_INNER + 1.5), sign * FOLLOWER_Y, 0.3)
+    hwire("Metal3", sink_end, PULLDOWN_X + 0.98, sign * FOLLOWER_Y)
+    hwire("Metal2", sink_end + 0.5, PULLDOWN_X, sign * (SINK_INNER + 0.5), 0.3)
+    hwire("Metal2", PULLDOWN_X + 1.0, PDH_X, sign * (SINK_INNER + 3.3))
+vwire("Metal2", PDH_X, -SINK_INNER - 3.5, SINK_INNER + 3.5)
+
+# error amplifier: bias row (mr1, mt, mr2), input pair ABBA, PMOS mirror ABBA beside moff
+AMP_X = PDH_X + 1.5
+bias = {"vss": ("Metal2", 0.8), "amptail": ("Metal3", 2.0), "ref": ("Metal3", 3.2)}
+nb_buf = {"nb_buf": ("Metal1", 0)}
+x = mos_row("nmosHV", 4, 1, 1, AMP_X, -7.0, -1, [("nb_buf", "ref", "vss")], bias, nb_buf) + 0.5
+x = mos_row("nmosHV", 32, 1, 8, x, -7.0, -1, [("nb_buf", "amptail", "vss")], bias, nb_buf) + 0.5
+AMP_END = mos_row("nmosHV", 4, 1, 1, x, -7.0, -1, [("nb_buf", "ref", "vss")], bias, nb_buf)
+hwire("Metal1", AMP_X + 0.34, AMP_END - 0.34, -11.4, 0.3)
+hwire("Metal3", AMP_X - 0.3, AMP_END + 0.3, -10.2)
+a, b = ("sense", "mir", "amptail"), ("ref", "gate", "amptail")
+mos_row("nmosHV", 8, 1, 2, AMP_X, -6.0, 1, [a, b, b, a],
+        {"amptail": ("Metal2", 0.8), "mir": ("Metal3", 2.0), "gate": ("Metal3", 3.2)},
+        {"sense": ("Metal2", 5.3), "ref": ("Metal2", 6.1)})
+a, b = ("mir", "mir", "avdd"), ("mir", "gate", "avdd")
+x = mos_row("pmosHV", 8, 1, 2, AMP_X, 7.0, -1, [a, b, b, a],
+            {"avdd": ("Metal2", 0.8), "mir": ("Metal3", 2.0), "gate": ("Metal3", 3.2)}, {"mir": ("Metal1", 0)},
+            gap=0.3)
+MOFF_X = x + 0.3
+MOFF_END = mos_row("pmosHV", 2, 0.45, 1, MOFF_X, 7.0, -1, [("pdhb", "gate", "avdd")],
+                   {"avdd": ("Metal2", 0.8), "gate": ("Metal4", 1.5)}, {"pdhb": ("Metal2", 3.3)})
+hwire("Metal3", x, MOFF_END + 0.3, 7.0 - 3.2)
+via("Metal3", "Metal4", MOFF_END + 0.1, 7.0 - 3.2)
+vwire("Metal4", MOFF_END + 0.1, 7.0 - 3.2, 7.0 - 1.5)
+ntap_top = 7.0 + 0.9
+place("ntap1", AMP_X, ntap_top, w=f"{MOFF_END - AMP_X:.2f}u", l="1u")
+rect("NWell", AMP_X - 0.62, 7.0 - 4.62, MOFF_END + 0.62, ntap_top + 1.24)
+
+# error amplifier joins: amptail and mir on the left, ref and gate on the right
+JOIN_LEFT = AMP_X - 0.8
+hwire("Metal3", JOIN_LEFT - 0.2, AMP_X + 2.0, -9.0)
+hwire("Metal2", JOIN_LEFT - 0.2, AMP_X, -5.2)
+via("Metal2", "Metal3", JOIN_LEFT, -5.2)
+vwire("Metal3", JOIN_LEFT, -9.0, -5.2)
+for y, layer in ((-4.0, "Metal3"), (5.0, "Metal3"), (2.6, "Metal1")):
+    hwire(layer, JOIN_LEFT - 0.2, AMP_X + 0.4, y, 0.4 if layer != "Metal1" else 0.3)
+    via(layer, "Metal4", JOIN_LEFT, y)
+vwire("Metal4", JOIN_LEFT, -4.0, 5.0)
+REF_X, GATE_X = AMP_END + 0.8, AMP_END + 1.8
+hwire("Metal3", AMP_END, REF_X + 0.2, -10.2)
+hwire("Metal2", AMP_X + 13.7, REF_X + 0.2, 0.1)
+via("Metal3", "Metal4", REF_X, -10.2)
+via("Metal2", "Metal4", REF_X, 0.1)
+for y in (-2.8, 3.8):
+    hwire("Metal3", AMP_X + 13.7, GATE_X + 0.2, y)
+    via("Metal3", "Metal4", GATE_X, y)
+vwire("Metal4", GATE_X, -2.8, 3.8)
+
+# sense from the rhigh joint, under vtop along the sink rows
+hwire("Metal3", SENSE_X, JOIN_LEFT + 0.5, -0.7)
+via("Metal2", "Metal3", SENSE_X, -0.7)
+hwire("Metal2", JOIN_LEFT + 0.3, AMP_X, -0.7)
+via("Metal2", "Metal3", JOIN_LEFT + 0.5, -0.7)
+
+# nb_buf: both sink gate lines and the bias row
+NB_X = sink_x - 0.5
+for sign in (1, -1):
+    hwire("Metal1", NB_X - 0.2, sink_x + 0.5, sign * (SINK_INNER + 8.4), 0.3)
+    via("Metal1", "Metal4", NB_X, sign * (SINK_INNER + 8.4))
+vwire("Metal4", NB_X, -11.4, SINK_INNER + 8.4)
+via("Metal3", "Metal4", NB_X, -11.4)
+hwire("Metal3", NB_X, AMP_X + 0.8, -11.4)
+via("Metal1", "Metal3", AMP_X + 0.8, -11.4)
+
+# substrate ties: a spine under the core, joined to the ring, the load tie, the sinks and the bias row
+SPINE = -13.0
+ptap(CP_X - 1.0, SPINE - 0.39, AMP_END + 1.2, SPINE + 0.39)
+rect("Metal1", pair_right + 0.55, SPINE, pair_right + 1.25, -8.7)
+rect("Metal1", load_x[3] + 2.9, SPINE - 0.3, load_x[3] + 3.48, SPINE + 1.0)
+rect("Metal1", pair_right + 0.55, SPINE - 0.3, CP_X - 0.8, SPINE + 0.3)
+vwire("Metal2", sink_x - 1.3, SPINE, -SINK_INNER - 0.8, 0.6)
+hwire("Metal2", sink_x - 1.3, sink_x, -SINK_INNER - 0.8, 0.6)
+via("Metal1", "Metal2", sink_x - 1.3, SPINE)
+vwire("Metal2", AMP_END + 0.5, SPINE, -7.8)
+hwire("Metal2", AMP_END - 0.2, AMP_END + 0.7, -7.8)
+via("Metal1", "Metal2", AMP_END + 0.5, SPINE)
+
+# pass device in two mirrored halves, vtop inside toward the axis, gates outward
+PASS_X = AMP_END + 33.0
+for sign in (1, -1):
+    PASS_END = mos_row("pmosHV", 240, 0.45, 24, PASS_X, sign * 0.35, sign, [("gate", "vtop", "avdd")],
+                       {"vtop": ("Metal3", 1.5, 1.0), "avdd": ("Metal2", 6.0, 1.0)}, {"gate": ("Metal2", 11.3)})
+    place("ntap1", PASS_X, sign * 12.5 - 0.5, w=f"{PASS_END - PASS_X:.2f}u", l="1u")
+    via("Metal1", "Metal4", PASS_X - 0.8, sign * 12.5)
+    hwire("Metal1", PASS_X - 1.0, PASS_X + 0.5, sign * 12.5)
+    hwire("Metal2", PASS_X - 1.0, PASS_X, sign * 6.35, 1.0)
+    via("Metal2", "Metal4", PASS_X - 0.8, sign * 6.35)
+    hwire("Metal2", PASS_END, PASS_END + 1.4, sign * 11.65)
+    via("Metal2", "Metal4", PASS_END + 1.2, sign * 11.65)
+rect("NWell", PASS_X - 1.4, -13.74, PASS_END + 0.62, 13.74)
+vwire("Metal4", PASS_X - 0.8, -12.5, 13.5)
+GATE_Y = -14.6
+vwire("Metal4", PASS_END + 1.2, GATE_Y, 11.65)
+vwire("Metal4", GATE_X, GATE_Y, -2.8)
+hwire("Metal4", GATE_X, PASS_END + 1.2, GATE_Y)
+
+# miller capacitor: vtop on the metal 5 plate, the gate on top metal 1 from the pass device's gate line
+CAP_X = PASS_END + 3.5
+place("cmim", CAP_X, -15.0, w="30u", l="30u")
+via("Metal2", "Metal5", PASS_END + 1.2, 11.65)
+vwire("Metal5", PASS_END + 1.2, 11.65, 13.6, 0.62)
+place("via_stack", PASS_END + 1.2, 13.6, b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1)
+rect("TopMetal1", PASS_END + 0.38, 12.78, CAP_X + 2.0, 14.42)
+
+# vtop: follower collectors, pass drains and the capacitor plate on metal 5 along the axis
+via("Metal1", "Metal5", emitter, 0)
+hwire("Metal5", emitter, CAP_X, 0, 1.0)
+rect("Metal5", PASS_X, -2.6, PASS_END, 2.6)
+for index in range(6):
+    for sign in (1, -1):
+        via("Metal3", "Metal5", PASS_X + 1.0 + index * 3.6, sign * 1.85)
+
+# reference resistor above the sinks, ref at its right end, avdd on a rail along the top
+REF_Y = 12.25
+place("rppd", REF_X - 0.28, REF_Y - 0.25, rotation=1, w="0.5u", l="61.1u", b=0)
+ref_left = REF_X - 0.28 - 61.1 - 0.28
+via("Metal1", "Metal4", REF_X, REF_Y)
+vwire("Metal4", REF_X, -10.2, REF_Y)
+AVDD_Y = 13.6
+via("Metal1", "Metal3", ref_left, REF_Y)
+vwire("Metal3", ref_left, REF_Y, AVDD_Y)
+hwire("Metal3", ref_left, PASS_X - 0.6, AVDD_Y)
+via("Metal3", "Metal4", PASS_X - 0.8, AVDD_Y)
+via("Metal1", "Metal3", AMP_X + 1.0, 8.4)
+vwire("Metal3", AMP_X + 1.0, 8.4, AVDD_Y)
+vwire("Metal2", AMP_X + 1.0, 6.2, 8.4)
+
+
+# ports
+label("Metal2", "inn", -7.8, base["A"])
+label("Metal2", "inp", -7.8, base["B"])
+label("Metal3", "tail", -7.8, 0)
+label("Metal1", "vss", -4.3, 0)
+label("Metal4", "cp", CP_X, 0)
+label("Metal4", "cn", CN_X, 0)
+label("Metal3", "vload", left, 0)
+label("Metal3", "outp", sink_end - 0.2, FOLLOWER_Y)
+label("Metal3", "outn", sink_end - 0.2, -FOLLOWER_Y)
+label("Metal3", "nb_buf", NB_X + 1.0, -11.4)
+label("Metal2", "pdh", PDH_X, 0)
+label("Metal2", "pdhb", MOFF_END, 7.0 - 3.3)
+label("Metal3", "avdd", ref_left + 1.0, AVDD_Y)
+label("Metal5", "vtop", CAP_X - 2.0, 0)
+
+layout.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/pga_core.gds")
