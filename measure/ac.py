@@ -56,12 +56,19 @@ def ac_figures(high, low, fast):
     }
 
 
+def bandwidth_figures(path):
+    return {"bw_mhz": corner(*response(path), upward=True) / 1e6}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="gain, corners and DC rejection from the ac bench's records")
     parser.add_argument("--high", default="ac_c63.dat", help="highest code, normal mode")
     parser.add_argument("--low", default="ac_c0.dat", help="lowest code, normal mode")
     parser.add_argument("--fast", default="ac_c63_fast.dat", help="highest code, fast mode")
+    parser.add_argument("--bandwidth", metavar="RECORD", help="only the upper corner of this record, as bw_mhz")
     arguments = parser.parse_args(argv)
+    if arguments.bandwidth:
+        return report("ac", lambda: bandwidth_figures(arguments.bandwidth))
     return report("ac", lambda: ac_figures(arguments.high, arguments.low, arguments.fast))
 
 

@@ -8,8 +8,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="picture of a drawn cell with the kit's layer colours")
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=1600)
-    parser.add_argument("--height", type=int, default=400)
+    parser.add_argument("--width", type=int, default=1400)
+    parser.add_argument("--height", type=int, default=240)
     arguments = parser.parse_args(argv)
 
     view = lay.LayoutView()

@@ -331,6 +331,15 @@ def test_ac_refuses_a_response_without_corner(tmp_path):
     assert ac.main(["--high", flat, "--low", flat, "--fast", flat]) == 1
 
 
+def test_core_bandwidth_alone(tmp_path, capsys):
+    from measure import ac
+    record = ac_record(tmp_path, "core.dat", 11.0, 90e3, 650e6)
+    assert ac.main(["--bandwidth", record]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(printed) == ["bw_mhz"]
+    assert float(printed["bw_mhz"]) == pytest.approx(650, rel=0.02)
+
+
 # supply averages
 
 def test_supply_average_sums_columns(tmp_path, capsys):
