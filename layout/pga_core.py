@@ -150,10 +150,11 @@ hwire("Metal3", -8.0, -1.0, 0, 0.6)
 pair_right = (len(upper) - 1) * NPN_PITCH + 3.35
 ring(-3.35 - 1.38, -9.3, pair_right + 1.38, 9.3)
 
-# collectors join across the axis right of the ring; cp stays above cn's track ends
+# collectors join across the axis right of the ring; every track runs past both
+# verticals, so that each side crosses the other twice here
 CP_X, CN_X, CP_Y = pair_right + 2.35, pair_right + 3.35, 9.85
 for y in collector.values():
-    hwire("Metal3", last, CP_X if y in (collector[("A", 1)], collector[("A", -1)]) else CN_X, y)
+    hwire("Metal3", last, CN_X + 0.3, y)
 for x, y in ((CP_X, collector[("A", 1)]), (CP_X, collector[("A", -1)]), (CN_X, collector[("B", 1)]),
              (CN_X, collector[("B", -1)])):
     via("Metal3", "Metal4", x, y)
@@ -214,7 +215,7 @@ for sign in (1, -1):
 SENSE_X = SENSE_LEFT + 10.28
 vwire("Metal2", SENSE_X, -CP_Y, CP_Y, 0.3)
 for sign in (1, -1):
-    hwire("Metal4", CP_X if sign > 0 else CN_X, emitter + 0.2, sign * CP_Y)
+    hwire("Metal4", CP_X - 0.2, emitter + 0.2, sign * CP_Y)
 
 # output sinks: PNNP over NPPN, outputs on metal 3 like the collectors
 SINK_INNER = 1.4
