@@ -10,8 +10,8 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("pga_core")
-LAYERS = {"TopMetal1": (126, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "GatPoly": (5, 0),
-          "Cont": (6, 0), "NWell": (31, 0)}
+LAYERS = {"GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
+          "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0)}
 TEXTS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25)}
 cells = {}
 
@@ -68,10 +68,8 @@ def ring(x1, y1, x2, y2, width=0.78):
 
 
 def mos_row(kind, w, l, ng, x, y0, sign, units, buses, gates, gap=0.5):
-    """A row of MOS units, drawn outward from y0 in the direction of sign, each
-    unit given as (gate, drain, source) with drains on the odd stripes. Buses and
-    gates map a net to (layer, distance from y0[, width]) and run the length of
-    the row; a gate on Metal1 stays on the line of gate bars."""
+    """Units (gate, drain, source) drawn outward from y0, drains on the odd stripes.
+    Buses and gates give each net a layer and a distance from y0 (and a width)."""
     finger = w / ng
     pitch = l + 0.38
     width = ng * pitch + 0.3
@@ -103,7 +101,7 @@ def mos_row(kind, w, l, ng, x, y0, sign, units, buses, gates, gap=0.5):
     return end
 
 
-# input pair: upper row as drawn, lower row mirrored about y = 0, A drives cp from inn, B drives cn from inp
+# input pair, lower row mirrored about y = 0; A is the cp side (base inn), B the cn side
 NPN_PITCH = 6.7
 ROW = 3.33
 upper = "DABBAABBAD"
@@ -119,16 +117,16 @@ for column, sides in enumerate(zip(upper, lower)):
             hwire("Metal1", x, x - 4.4 if column == 0 else x + 4.4, sign * ROW, 0.6)
             continue
 
-        # collector up (or down) to its track
+        # collector
         track = collector[(side, sign)]
         via("Metal1", "Metal2", x, sign * (ROW + 1.13))
         vwire("Metal2", x, sign * (ROW + 1.13), track, 0.29)
         via("Metal2", "Metal3", x, track)
 
-        # emitter onto the tail bar
+        # emitter
         via("Metal2", "Metal3", x, sign * ROW)
 
-        # base toward the axis; the two long stubs of one column sit apart
+        # base; the two long stubs of a column sit apart
         target = base[side]
         near = (target > 0) == (sign > 0)
         stub = x if near else x - 0.5 * sign
@@ -143,15 +141,14 @@ for y in collector.values():
 for y in base.values():
     hwire("Metal2", -8.0, last + 0.5, y)
 
-# tail joins the two rows at the left and leaves the ring on metal 3
+# tail
 vwire("Metal3", -1.0, -ROW - 0.3, ROW + 0.3, 0.6)
 hwire("Metal3", -8.0, -1.0, 0, 0.6)
 
 pair_right = (len(upper) - 1) * NPN_PITCH + 3.35
 ring(-3.35 - 1.38, -9.3, pair_right + 1.38, 9.3)
 
-# collectors join across the axis right of the ring; every track runs past both
-# verticals, so that each side crosses the other twice here
+# collector joins; every track runs past both verticals so that each side crosses the other twice
 CP_X, CN_X, CP_Y = pair_right + 2.35, pair_right + 3.35, 9.85
 for y in collector.values():
     hwire("Metal3", last, CN_X + 0.3, y)
@@ -160,9 +157,8 @@ for x, y in ((CP_X, collector[("A", 1)]), (CP_X, collector[("A", -1)]), (CN_X, c
     via("Metal3", "Metal4", x, y)
 vwire("Metal4", CP_X, collector[("A", -1)], CP_Y)
 vwire("Metal4", CN_X, -CP_Y, collector[("B", 1)])
-CP_END = 160.0
 
-# loads: rn1 and rp2 above the axis, rp1 and rn2 below, dummies at the row ends
+# loads: rn1 rp2 over rp1 rn2, dummies at the ends
 LOAD_PITCH = 3.2
 LOAD_INNER = 1.6
 load_x = [CN_X + 1.2 + index * LOAD_PITCH for index in range(4)]
@@ -176,7 +172,7 @@ head = LOAD_INNER - 0.28
 tip = LOAD_INNER + 4.93
 left, right = load_x[1] + 1.0, load_x[2] + 1.0
 
-# loadn from rn1 (upper left) to rn2 (lower right), loadp from rp1 (lower left) to rp2 (upper right)
+# loadn and loadp across the diagonals
 for sign, offset in ((1, -0.5), (-1, 0.5)):
     via("Metal1", "Metal2", left, sign * head)
     vwire("Metal2", left, sign * head, sign * 0.5, 0.3)
@@ -185,7 +181,7 @@ for sign, offset in ((1, -0.5), (-1, 0.5)):
     vwire("Metal3", right + offset, sign * 0.5, -sign * head, 0.3)
     via("Metal1", "Metal3", right + offset, -sign * head)
 
-# vload on the outer ends of rn1 and rp1, cp and cn on rp2 and rn2
+# vload, cp and cn on the outer ends
 vwire("Metal3", left, -tip, tip)
 for sign in (1, -1):
     via("Metal1", "Metal3", left, sign * tip)
@@ -194,7 +190,7 @@ vwire("Metal4", right, tip, CP_Y)
 via("Metal1", "Metal4", right, -tip)
 vwire("Metal4", right, -tip, -CP_Y)
 
-# followers, collectors toward the axis, bases outward
+# followers
 FOLLOWER_X = load_x[3] + 2.2 + 2.6 + 3.35
 FOLLOWER_Y = 4.0
 ptap(load_x[3] + 2.8, -12.61, load_x[3] + 3.58, 7.5)
@@ -206,7 +202,7 @@ for sign in (1, -1):
     vwire("Metal4", emitter, sign * (FOLLOWER_Y + 1.7), sign * CP_Y)
 vwire("Metal1", emitter, -FOLLOWER_Y + 1.02, FOLLOWER_Y - 1.02, 1.5)
 
-# common-mode sense, each rhigh from its collector to the shared sense node
+# common-mode sense
 SENSE_LEFT = FOLLOWER_X - 2.0
 for sign in (1, -1):
     place("rhigh", SENSE_LEFT + 10.0, sign * CP_Y - 0.25, rotation=1, w="0.5u", l="10u", b=0)
@@ -217,7 +213,7 @@ vwire("Metal2", SENSE_X, -CP_Y, CP_Y, 0.3)
 for sign in (1, -1):
     hwire("Metal4", CP_X - 0.2, emitter + 0.2, sign * CP_Y)
 
-# output sinks: PNNP over NPPN, outputs on metal 3 like the collectors
+# output sinks, pnnp over nppn
 SINK_INNER = 1.4
 out_track = {("p", 1): FOLLOWER_Y, ("n", 1): 6.3, ("n", -1): FOLLOWER_Y, ("p", -1): 6.3}
 sink_x = SENSE_X + 3.0
@@ -231,7 +227,7 @@ for x in (sink_x - 0.5, sink_end + 0.5):
     vwire("Metal2", x, -SINK_INNER - 1.1, SINK_INNER + 1.1, 0.6)
     hwire("Metal2", x, sink_x + 0.3 if x < sink_x else sink_end - 0.3, 0, 0.6)
 
-# outputs: follower emitters straight onto their near tracks, far tracks joined left of the sinks
+# outputs
 OUTP_X, OUTN_X = sink_x - 2.4, sink_x - 1.5
 for sign in (1, -1):
     via("Metal2", "Metal3", emitter, sign * FOLLOWER_Y)
@@ -244,7 +240,7 @@ via("Metal3", "Metal4", OUTN_X, -FOLLOWER_Y)
 via("Metal3", "Metal4", OUTN_X, 6.3)
 vwire("Metal4", OUTN_X, -FOLLOWER_Y, 6.3)
 
-# output pull-downs at the sink row ends
+# output pull-downs
 PULLDOWN_X = sink_end + 1.5
 PDH_X = PULLDOWN_X + 2.0
 for sign, side in ((1, "outp"), (-1, "outn")):
@@ -256,7 +252,7 @@ for sign, side in ((1, "outp"), (-1, "outn")):
     hwire("Metal2", PULLDOWN_X + 1.0, PDH_X, sign * (SINK_INNER + 3.3))
 vwire("Metal2", PDH_X, -SINK_INNER - 3.5, SINK_INNER + 3.5)
 
-# error amplifier: bias row (mr1, mt, mr2), input pair ABBA, PMOS mirror ABBA beside moff
+# error amplifier: bias row, input pair, mirror and moff
 AMP_X = PDH_X + 1.5
 bias = {"vss": ("Metal2", 0.8), "amptail": ("Metal3", 2.0), "ref": ("Metal3", 3.2)}
 nb_buf = {"nb_buf": ("Metal1", 0)}
@@ -283,7 +279,7 @@ ntap_top = 7.0 + 0.9
 place("ntap1", AMP_X, ntap_top, w=f"{MOFF_END - AMP_X:.2f}u", l="1u")
 rect("NWell", AMP_X - 0.62, 7.0 - 4.62, MOFF_END + 0.62, ntap_top + 1.24)
 
-# error amplifier joins: amptail and mir on the left, ref and gate on the right
+# error amplifier joins
 JOIN_LEFT = AMP_X - 0.8
 hwire("Metal3", JOIN_LEFT - 0.2, AMP_X + 2.0, -9.0)
 hwire("Metal2", JOIN_LEFT - 0.2, AMP_X, -5.2)
@@ -303,13 +299,13 @@ for y in (-2.8, 3.8):
     via("Metal3", "Metal4", GATE_X, y)
 vwire("Metal4", GATE_X, -2.8, 3.8)
 
-# sense from the rhigh joint, under vtop along the sink rows
+# sense
 hwire("Metal3", SENSE_X, JOIN_LEFT + 0.5, -0.7)
 via("Metal2", "Metal3", SENSE_X, -0.7)
 hwire("Metal2", JOIN_LEFT + 0.3, AMP_X, -0.7)
 via("Metal2", "Metal3", JOIN_LEFT + 0.5, -0.7)
 
-# nb_buf: both sink gate lines and the bias row
+# nb_buf
 NB_X = sink_x - 0.5
 for sign in (1, -1):
     hwire("Metal1", NB_X - 0.2, sink_x + 0.5, sign * (SINK_INNER + 8.4), 0.3)
@@ -319,7 +315,7 @@ via("Metal3", "Metal4", NB_X, -11.4)
 hwire("Metal3", NB_X, AMP_X + 0.8, -11.4)
 via("Metal1", "Metal3", AMP_X + 0.8, -11.4)
 
-# substrate ties: a spine under the core, joined to the ring, the load tie, the sinks and the bias row
+# substrate ties
 SPINE = -13.0
 ptap(CP_X - 1.0, SPINE - 0.39, AMP_END + 1.2, SPINE + 0.39)
 rect("Metal1", pair_right + 0.55, SPINE, pair_right + 1.25, -8.7)
@@ -332,7 +328,7 @@ vwire("Metal2", AMP_END + 0.5, SPINE, -7.8)
 hwire("Metal2", AMP_END - 0.2, AMP_END + 0.7, -7.8)
 via("Metal1", "Metal2", AMP_END + 0.5, SPINE)
 
-# pass device in two mirrored halves, vtop inside toward the axis, gates outward
+# pass device in two mirrored halves
 PASS_X = AMP_END + 33.0
 for sign in (1, -1):
     PASS_END = mos_row("pmosHV", 240, 0.45, 24, PASS_X, sign * 0.35, sign, [("gate", "vtop", "avdd")],
@@ -351,7 +347,7 @@ vwire("Metal4", PASS_END + 1.2, GATE_Y, 11.65)
 vwire("Metal4", GATE_X, GATE_Y, -2.8)
 hwire("Metal4", GATE_X, PASS_END + 1.2, GATE_Y)
 
-# miller capacitor: vtop on the metal 5 plate, the gate on top metal 1 from the pass device's gate line
+# miller capacitor, gate on the top plate
 CAP_X = PASS_END + 3.5
 place("cmim", CAP_X, -15.0, w="30u", l="30u")
 via("Metal2", "Metal5", PASS_END + 1.2, 11.65)
@@ -359,7 +355,7 @@ vwire("Metal5", PASS_END + 1.2, 11.65, 13.6, 0.62)
 place("via_stack", PASS_END + 1.2, 13.6, b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1)
 rect("TopMetal1", PASS_END + 0.38, 12.78, CAP_X + 2.0, 14.42)
 
-# vtop: follower collectors, pass drains and the capacitor plate on metal 5 along the axis
+# vtop along the axis
 via("Metal1", "Metal5", emitter, 0)
 hwire("Metal5", emitter, CAP_X, 0, 1.0)
 rect("Metal5", PASS_X, -2.6, PASS_END, 2.6)
@@ -367,7 +363,7 @@ for index in range(6):
     for sign in (1, -1):
         via("Metal3", "Metal5", PASS_X + 1.0 + index * 3.6, sign * 1.85)
 
-# reference resistor above the sinks, ref at its right end, avdd on a rail along the top
+# reference resistor and avdd rail
 REF_Y = 12.25
 place("rppd", REF_X - 0.28, REF_Y - 0.25, rotation=1, w="0.5u", l="61.1u", b=0)
 ref_left = REF_X - 0.28 - 61.1 - 0.28
@@ -381,7 +377,6 @@ via("Metal3", "Metal4", PASS_X - 0.8, AVDD_Y)
 via("Metal1", "Metal3", AMP_X + 1.0, 8.4)
 vwire("Metal3", AMP_X + 1.0, 8.4, AVDD_Y)
 vwire("Metal2", AMP_X + 1.0, 6.2, 8.4)
-
 
 # ports
 label("Metal2", "inn", -7.8, base["A"])
