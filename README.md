@@ -77,8 +77,8 @@ slow_cold (ss, 1.7 V, -40 C); resistors, capacitors and the npn13G2 follow the p
 | largest npn13G2 VCE up to 3 dB compression (V) | p1db | 1.5 or less (own row) | 1.362 | 1.388 | 1.390 | 1.473 | met |
 | common-mode loop phase margin (deg) | stab | 45 or more | 76.4 | 81.8 | 72.3 | 76.3 | met |
 | servo loop phase margin (deg) | stab | 45 or more | 62.2 | 61.5 | 61.6 | 62.6 | met |
-| servo DC loop gain | stab | 10 or more (plan target) | 22.4 | 14.7 | 25.4 | 29.2 | |
-| fast-mode high-pass corner (kHz) | ac | 3000 or more (plan target) | 5573 | 3031 | 7101 | 6456 | |
+| servo DC loop gain | stab | 10 or more (design target) | 22.4 | 14.7 | 25.4 | 29.2 | |
+| fast-mode high-pass corner (kHz) | ac | 3000 or more (design target) | 5573 | 3031 | 7101 | 6456 | |
 | model gain error (dB) | model | 0.5 or less at typ | | | | | not built |
 | logic bench, reset test, flow | logic, flow | | | | | | not built |
 
