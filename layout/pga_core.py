@@ -240,20 +240,12 @@ via("Metal3", "Metal4", OUTN_X, -FOLLOWER_Y)
 via("Metal3", "Metal4", OUTN_X, 6.3)
 vwire("Metal4", OUTN_X, -FOLLOWER_Y, 6.3)
 
-# output pull-downs
-PULLDOWN_X = sink_end + 1.5
-PDH_X = PULLDOWN_X + 2.0
-for sign, side in ((1, "outp"), (-1, "outn")):
-    mos_row("nmosHV", 2, 0.45, 1, PULLDOWN_X, sign * SINK_INNER, sign, [("pdh", side, "vss")],
-            {side: ("Metal3", 1.5), "vss": ("Metal2", 0.5)}, {"pdh": ("Metal2", 3.3)})
-    vwire("Metal3", PULLDOWN_X + 0.98, sign * (SINK_INNER + 1.5), sign * FOLLOWER_Y, 0.3)
-    hwire("Metal3", sink_end, PULLDOWN_X + 0.98, sign * FOLLOWER_Y)
-    hwire("Metal2", sink_end + 0.5, PULLDOWN_X, sign * (SINK_INNER + 0.5), 0.3)
-    hwire("Metal2", PULLDOWN_X + 1.0, PDH_X, sign * (SINK_INNER + 3.3))
-vwire("Metal2", PDH_X, -SINK_INNER - 3.5, SINK_INNER + 3.5)
+# pdh, unused in the core
+PDH_X = sink_end + 1.5
+vwire("Metal2", PDH_X, -1.0, 1.0)
 
 # error amplifier: bias row, input pair, mirror and moff
-AMP_X = PDH_X + 1.5
+AMP_X = sink_end + 2.5
 bias = {"vss": ("Metal2", 0.8), "amptail": ("Metal3", 2.0), "ref": ("Metal3", 3.2)}
 nb_buf = {"nb_buf": ("Metal1", 0)}
 x = mos_row("nmosHV", 4, 1, 1, AMP_X, -7.0, -1, [("nb_buf", "ref", "vss")], bias, nb_buf) + 0.5
@@ -317,7 +309,6 @@ via("Metal1", "Metal3", AMP_X + 0.8, -11.4)
 
 # substrate ties
 SPINE = -13.0
-ptap(CP_X - 1.0, SPINE - 0.39, AMP_END + 1.2, SPINE + 0.39)
 rect("Metal1", pair_right + 0.55, SPINE, pair_right + 1.25, -8.7)
 rect("Metal1", load_x[3] + 2.9, SPINE - 0.3, load_x[3] + 3.48, SPINE + 1.0)
 rect("Metal1", pair_right + 0.55, SPINE - 0.3, CP_X - 0.8, SPINE + 0.3)
@@ -328,8 +319,123 @@ vwire("Metal2", AMP_END + 0.5, SPINE, -7.8)
 hwire("Metal2", AMP_END - 0.2, AMP_END + 0.7, -7.8)
 via("Metal1", "Metal2", AMP_END + 0.5, SPINE)
 
+# feed regulator: mfeed, then mrep and mcg interleaved
+REG_X = AMP_END + 6.0
+FEED_END = mos_row("pmosHV", 96, 0.45, 12, REG_X, 1.5, 1, [("fg", "feed", "avdd")],
+                   {"avdd": ("Metal2", 0.8), "feed": ("Metal3", 2.0)}, {"fg": ("Metal2", 9.3)})
+replica, follower = ("rg", "rg", "rs"), ("rg", "fg", "feed")
+REP_END = mos_row("pmosHV", 32, 0.5, 4, FEED_END + 0.3, 1.5, 1, [replica, follower, replica] * 2,
+                  {"feed": ("Metal3", 2.0), "rs": ("Metal2", 3.2), "rg": ("Metal3", 4.4), "fg": ("Metal3", 5.6)},
+                  {"rg": ("Metal1", 0)}, gap=0.3)
+RG_X = REP_END + 0.6
+hwire("Metal1", REP_END - 0.5, RG_X + 0.2, 9.9, 0.3)
+via("Metal1", "Metal4", RG_X, 9.9)
+hwire("Metal3", REP_END, RG_X + 0.2, 5.9)
+via("Metal3", "Metal4", RG_X, 5.9)
+vwire("Metal4", RG_X, -3.5, 9.9)
+via("Metal2", "Metal3", FEED_END + 0.1, 10.8)
+vwire("Metal3", FEED_END + 0.1, 7.1, 10.8)
+place("ntap1", REG_X, 11.6, w=f"{REP_END - REG_X:.2f}u", l="1u")
+via("Metal1", "Metal3", REG_X + 1.0, 12.1)
+vwire("Metal3", REG_X + 1.0, 12.1, 13.6)
+vwire("Metal2", REG_X - 0.9, 2.3, 12.1)
+hwire("Metal2", REG_X - 1.1, REG_X, 2.3)
+via("Metal1", "Metal2", REG_X - 0.9, 12.1)
+hwire("Metal1", REG_X - 1.1, REG_X + 0.5, 12.1, 0.5)
+
+# feed regulator: bias units
+sink_unit, feed_unit = ("nb_buf", "rg", "vss"), ("nb_buf", "fg", "vss")
+BIAS_END = mos_row("nmosHV", 16, 1, 4, REG_X, -1.5, -1, [sink_unit, feed_unit, sink_unit],
+                   {"vss": ("Metal2", 0.8), "rg": ("Metal3", 2.0), "fg": ("Metal3", 3.2)}, {"nb_buf": ("Metal1", 0)})
+ptap(CP_X - 1.0, SPINE - 0.39, BIAS_END, SPINE + 0.39)
+vwire("Metal2", REG_X - 0.9, SPINE, -2.3)
+hwire("Metal2", REG_X - 1.1, REG_X, -2.3)
+via("Metal1", "Metal2", REG_X - 0.9, SPINE)
+via("Metal1", "Metal3", REG_X + 0.5, -5.9)
+vwire("Metal3", REG_X + 0.5, -11.9, -5.9)
+hwire("Metal3", AMP_END - 1.0, REG_X + 0.5, -11.9)
+vwire("Metal3", AMP_END - 1.0, -11.9, -11.4)
+via("Metal1", "Metal3", AMP_END - 1.0, -11.4)
+FG_X = REP_END + 1.35
+hwire("Metal3", BIAS_END, FG_X + 0.2, -4.7)
+hwire("Metal3", REP_END, FG_X + 0.2, 7.1)
+for y in (-4.7, 7.1):
+    via("Metal3", "Metal4", FG_X, y)
+vwire("Metal4", FG_X, -4.7, 7.1)
+hwire("Metal3", BIAS_END, RG_X + 0.2, -3.5)
+via("Metal3", "Metal4", RG_X, -3.5)
+
+# feed regulator: power-down switches
+SWITCH_X = BIAS_END + 2.5
+switches = []
+for index, (drain, source, source_layer) in enumerate((("fg", "avdd", "Metal2"), ("rg", "avdd", "Metal2"),
+                                                       ("feed", "vtop", "Metal4"))):
+    x = SWITCH_X + index * 3.4
+    mos_row("pmosHV", 2, 0.45, 1, x, -1.5, -1, [("pdhb", drain, source)],
+            {drain: ("Metal3", 1.3), source: (source_layer, 0.4)}, {"pdhb": ("Metal2", 3.3)})
+    switches.append(x)
+SWITCH_END = switches[-1] + 1.13
+hwire("Metal2", SWITCH_X, SWITCH_END, -4.8)
+via("Metal3", "Metal4", switches[0] + 0.98, -2.8)
+vwire("Metal4", switches[0] + 0.98, -4.7, -2.8)
+via("Metal3", "Metal4", switches[0] + 0.98, -4.7)
+vwire("Metal3", switches[1] + 0.98, -3.5, -2.8, 0.3)
+via("Metal3", "Metal5", switches[2] + 0.98, -2.8)
+place("ntap1", SWITCH_X + 0.7, -0.6, w=f"{SWITCH_END - SWITCH_X - 1.4:.2f}u", l="1u")
+hwire("Metal2", switches[0], switches[1] + 1.13, -1.9)
+vwire("Metal2", switches[1] + 0.15, -1.9, -0.1, 0.3)
+via("Metal1", "Metal2", switches[1] + 0.15, -0.1)
+AVDD_X = SWITCH_END + 0.9
+hwire("Metal1", SWITCH_END - 1.2, AVDD_X + 0.2, -0.1, 0.5)
+via("Metal1", "Metal4", AVDD_X, -0.1)
+vwire("Metal4", AVDD_X, -0.1, 13.6)
+via("Metal3", "Metal4", AVDD_X, 13.6)
+rect("NWell", REG_X - 0.62, 0.38, REP_END + 0.62, 12.84)
+rect("NWell", SWITCH_X - 0.62, -4.12, SWITCH_END + 0.62, 0.88)
+
+# pdhb from the switches to moff
+PDHB_X = AMP_END + 3.2
+hwire("Metal2", SWITCH_X - 0.8, SWITCH_X, -4.8)
+vwire("Metal2", SWITCH_X - 0.6, -5.6, -4.8)
+via("Metal2", "Metal4", SWITCH_X - 0.6, -5.6)
+vwire("Metal4", SWITCH_X - 0.6, -7.5, -5.6)
+hwire("Metal4", PDHB_X, SWITCH_X - 0.6, -7.5)
+vwire("Metal4", PDHB_X, -7.5, 7.0 - 3.3)
+via("Metal2", "Metal4", PDHB_X, 7.0 - 3.3)
+hwire("Metal2", MOFF_END, PDHB_X, 7.0 - 3.3)
+
+# replica resistor
+RREP_X = RG_X + 1.4
+place("rppd", RREP_X, -11.75, w="2u", l="23.5u", b=0)
+hwire("Metal2", REP_END, RREP_X + 1.2, 4.7)
+vwire("Metal2", RREP_X + 1.0, 4.7, 12.03)
+via("Metal1", "Metal2", RREP_X + 1.0, 12.03)
+
+# feed capacitor, fg on the top plate
+CFEED_X = RREP_X + 5.0
+place("cmim", CFEED_X, -12.9, w="25.8u", l="25.8u")
+via("Metal3", "Metal5", REP_END - 1.0, 7.1)
+vwire("Metal5", REP_END - 1.0, 7.1, 8.0, 0.62)
+place("via_stack", REP_END - 1.0, 8.0, b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1)
+rect("TopMetal1", REP_END - 1.82, 7.18, CFEED_X + 2.0, 8.82)
+
+# feed along the axis
+via("Metal1", "Metal5", emitter, 0)
+hwire("Metal5", emitter, REG_X, 0, 1.0)
+rect("Metal5", REG_X - 0.3, -3.0, CFEED_X, 3.7)
+for index in range(8):
+    via("Metal3", "Metal5", REG_X + 1.0 + index * 4.4, 3.5)
+
+# vtop
+VTOP_Y = -13.8
+PASS_X = CFEED_X + 28.5
+vwire("Metal4", switches[2] + 0.15, VTOP_Y, -1.9)
+via("Metal1", "Metal4", RREP_X + 1.0, -12.03)
+vwire("Metal4", RREP_X + 1.0, VTOP_Y, -12.03)
+hwire("Metal4", switches[2] + 0.15, PASS_X + 1.2, VTOP_Y)
+vwire("Metal4", PASS_X + 1.0, VTOP_Y, -1.85)
+
 # pass device in two mirrored halves
-PASS_X = AMP_END + 33.0
 for sign in (1, -1):
     PASS_END = mos_row("pmosHV", 240, 0.45, 24, PASS_X, sign * 0.35, sign, [("gate", "vtop", "avdd")],
                        {"vtop": ("Metal3", 1.5, 1.0), "avdd": ("Metal2", 6.0, 1.0)}, {"gate": ("Metal2", 11.3)})
@@ -347,17 +453,18 @@ vwire("Metal4", PASS_END + 1.2, GATE_Y, 11.65)
 vwire("Metal4", GATE_X, GATE_Y, -2.8)
 hwire("Metal4", GATE_X, PASS_END + 1.2, GATE_Y)
 
-# miller capacitor, gate on the top plate
-CAP_X = PASS_END + 3.5
+# miller capacitor and zero resistor
+CAP_X = PASS_END + 5.0
 place("cmim", CAP_X, -15.0, w="30u", l="30u")
 via("Metal2", "Metal5", PASS_END + 1.2, 11.65)
 vwire("Metal5", PASS_END + 1.2, 11.65, 13.6, 0.62)
 place("via_stack", PASS_END + 1.2, 13.6, b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1)
 rect("TopMetal1", PASS_END + 0.38, 12.78, CAP_X + 2.0, 14.42)
-
-# vtop along the axis
-via("Metal1", "Metal5", emitter, 0)
-hwire("Metal5", emitter, CAP_X, 0, 1.0)
+place("rppd", PASS_END + 2.3, -3.0, w="1u", l="6u", b=0)
+via("Metal1", "Metal5", PASS_END + 2.8, 3.28)
+rect("Metal5", PASS_END - 0.5, 2.0, PASS_END + 3.1, 3.6)
+via("Metal1", "Metal5", PASS_END + 2.8, -3.28)
+rect("Metal5", PASS_END + 2.5, -3.6, CAP_X, -3.0)
 rect("Metal5", PASS_X, -2.6, PASS_END, 2.6)
 for index in range(6):
     for sign in (1, -1):
@@ -392,6 +499,6 @@ label("Metal3", "nb_buf", NB_X + 1.0, -11.4)
 label("Metal2", "pdh", PDH_X, 0)
 label("Metal2", "pdhb", MOFF_END, 7.0 - 3.3)
 label("Metal3", "avdd", ref_left + 1.0, AVDD_Y)
-label("Metal5", "vtop", CAP_X - 2.0, 0)
+label("Metal5", "vtop", PASS_X + 1.0, 0)
 
 layout.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/pga_core.gds")
