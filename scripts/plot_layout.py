@@ -17,6 +17,7 @@ def main(argv=None):
     properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech",
                               "sg13g2.lyp")
     view.load_layer_props(properties)
+    view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
     view.save_image(arguments.png, arguments.width, arguments.height)
