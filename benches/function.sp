@@ -18,7 +18,7 @@ set wr_singlescale
 set wr_vecnames
 option method=gear
 save v(pd) v(sp) v(sn) v(outp) v(outn) v(avdd) v(xdut.xamp.fsh) v(xdut.xamp.cp) v(xdut.xamp.cn) v(xdut.xamp.tail)
-+ v(xdut.xamp.xcore.xbuf.feed) v(xdut.xamp.xservo.srcp) v(xdut.xamp.xservo.srcn) v(xdut.xamp.xservo.tail)
++ v(xdut.xamp.feed) v(xdut.xamp.xservo.srcp) v(xdut.xamp.xservo.srcn) v(xdut.xamp.xservo.tail)
 tran 0.5n 6.5u 0 2n
 let pd = v(pd)
 let vin = v(sp) - v(sn)
@@ -29,8 +29,8 @@ let avdd = v(avdd)
 let steer = (v(xdut.xamp.xservo.srcp) - v(xdut.xamp.xservo.srcn)) / (v(xdut.xamp.xservo.srcp) + v(xdut.xamp.xservo.srcn) - 2 * v(xdut.xamp.xservo.tail))
 let vce_pairp = v(xdut.xamp.cp) - v(xdut.xamp.tail)
 let vce_pairn = v(xdut.xamp.cn) - v(xdut.xamp.tail)
-let vce_followp = v(xdut.xamp.xcore.xbuf.feed) - v(outp)
-let vce_follown = v(xdut.xamp.xcore.xbuf.feed) - v(outn)
+let vce_followp = v(xdut.xamp.feed) - v(outp)
+let vce_follown = v(xdut.xamp.feed) - v(outn)
 wrdata function.dat pd vin vdiff vcm fsh avdd steer vce_pairp vce_pairn vce_followp vce_follown
 .endc
 .end

@@ -35,8 +35,8 @@ dc Vcode 0 63 1 Vpdshare 0 1 1
 let code = v(code)
 let vce_pairp = v(xdut.cp) - v(xdut.tail)
 let vce_pairn = v(xdut.cn) - v(xdut.tail)
-let vce_followp = v(xdut.xcore.xbuf.feed) - v(outp)
-let vce_follown = v(xdut.xcore.xbuf.feed) - v(outn)
+let vce_followp = v(xdut.feed) - v(outp)
+let vce_follown = v(xdut.feed) - v(outn)
 * the pass device's headroom matters only while active, so power-down rows read as 1 V
 let vds_pass = (v(avdd) - v(vtop)) * (1 - v(pdshare)) + v(pdshare)
 wrdata headroom.dat code vce_pairp vce_pairn vce_followp vce_follown vds_pass

@@ -21,8 +21,8 @@ foreach amplitude 2m 2.67m 3.56m 4.74m 6.32m 8.43m 11.2m 15m 20m 26.7m 35.6m 47.
   let vout = v(outp) - v(outn)
   let vce_pairp = v(xdut.cp) - v(xdut.tail)
   let vce_pairn = v(xdut.cn) - v(xdut.tail)
-  let vce_followp = v(xdut.xcore.xbuf.feed) - v(outp)
-  let vce_follown = v(xdut.xcore.xbuf.feed) - v(outn)
+  let vce_followp = v(xdut.feed) - v(outp)
+  let vce_follown = v(xdut.feed) - v(outn)
   wrdata p1db_{$&step}.dat vin vout vce_pairp vce_pairn vce_followp vce_follown
   let step = step + 1
   destroy

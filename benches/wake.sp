@@ -17,7 +17,7 @@ set wr_singlescale
 set wr_vecnames
 option method=gear
 save v(pd) v(outp) v(outn) v(avdd) v(xdut.xamp.fsh) v(xdut.xamp.cp) v(xdut.xamp.cn) v(xdut.xamp.tail)
-+ v(xdut.xamp.xcore.xbuf.feed) v(xdut.xamp.xservo.srcp) v(xdut.xamp.xservo.srcn) v(xdut.xamp.xservo.tail)
++ v(xdut.xamp.feed) v(xdut.xamp.xservo.srcp) v(xdut.xamp.xservo.srcn) v(xdut.xamp.xservo.tail)
 * 12 us past switch-back covers four normal-mode time constants down to a 53 kHz corner
 tran 2n 13u 0 20n
 let pd = v(pd)
@@ -27,8 +27,8 @@ let avdd = v(avdd)
 let steer = (v(xdut.xamp.xservo.srcp) - v(xdut.xamp.xservo.srcn)) / (v(xdut.xamp.xservo.srcp) + v(xdut.xamp.xservo.srcn) - 2 * v(xdut.xamp.xservo.tail))
 let vce_pairp = v(xdut.xamp.cp) - v(xdut.xamp.tail)
 let vce_pairn = v(xdut.xamp.cn) - v(xdut.xamp.tail)
-let vce_followp = v(xdut.xamp.xcore.xbuf.feed) - v(outp)
-let vce_follown = v(xdut.xamp.xcore.xbuf.feed) - v(outn)
+let vce_followp = v(xdut.xamp.feed) - v(outp)
+let vce_follown = v(xdut.xamp.feed) - v(outn)
 wrdata wake.dat pd vdiff fsh avdd steer vce_pairp vce_pairn vce_followp vce_follown
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt pga_buf cp cn outp outn vtop nb_buf pdh pdhb avdd vss
+.subckt pga_buf cp cn outp outn vtop feed nb_buf pdhb avdd vss
 
 * emitter followers
 * nothing pulls the outputs down in power-down, so the inputs' junction path ends on the loads' capacitance

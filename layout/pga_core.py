@@ -240,10 +240,6 @@ via("Metal3", "Metal4", OUTN_X, -FOLLOWER_Y)
 via("Metal3", "Metal4", OUTN_X, 6.3)
 vwire("Metal4", OUTN_X, -FOLLOWER_Y, 6.3)
 
-# pdh, unused in the core
-PDH_X = sink_end + 1.5
-vwire("Metal2", PDH_X, -1.0, 1.0)
-
 # error amplifier: bias row, input pair, mirror and moff
 AMP_X = sink_end + 2.5
 bias = {"vss": ("Metal2", 0.8), "amptail": ("Metal3", 2.0), "ref": ("Metal3", 3.2)}
@@ -496,7 +492,7 @@ label("Metal3", "vload", left, 0)
 label("Metal3", "outp", sink_end - 0.2, FOLLOWER_Y)
 label("Metal3", "outn", sink_end - 0.2, -FOLLOWER_Y)
 label("Metal3", "nb_buf", NB_X + 1.0, -11.4)
-label("Metal2", "pdh", PDH_X, 0)
+label("Metal5", "feed", REG_X + 0.5, 0)
 label("Metal2", "pdhb", MOFF_END, 7.0 - 3.3)
 label("Metal3", "avdd", ref_left + 1.0, AVDD_Y)
 label("Metal5", "vtop", PASS_X + 1.0, 0)

@@ -117,7 +117,7 @@ C {lab_pin.sym} 900 810 0 1 {name=l_xcore_cn lab=cn}
 C {lab_pin.sym} 900 830 0 1 {name=l_xcore_vtop lab=vtop}
 C {lab_pin.sym} 900 850 0 1 {name=l_xcore_tail lab=tail}
 C {lab_pin.sym} 700 790 0 0 {name=l_xcore_nb_buf lab=nb_buf}
-C {lab_pin.sym} 700 810 0 0 {name=l_xcore_pdh lab=pdh}
+C {lab_pin.sym} 700 810 0 0 {name=l_xcore_feed lab=feed}
 C {lab_pin.sym} 700 830 0 0 {name=l_xcore_pdhb lab=pdhb}
 C {lab_pin.sym} 700 850 0 0 {name=l_xcore_vload lab=vload}
 C {lab_pin.sym} 760 890 0 0 {name=l_xcore_avdd lab=avdd}
@@ -135,19 +135,3 @@ C {lab_pin.sym} 1100 850 0 0 {name=l_xservo_nb_srv lab=nb_srv}
 C {lab_pin.sym} 1100 870 0 0 {name=l_xservo_pb_srv lab=pb_srv}
 C {lab_pin.sym} 1160 910 0 0 {name=l_xservo_avdd lab=avdd}
 C {lab_pin.sym} 1200 910 0 0 {name=l_xservo_vss lab=vss}
-T {estimated wire loads of the core} 780 1020 0 0 0.4 0.4 {}
-C {capa.sym} 800 1100 0 0 {name=Cwire_cp m=1 value=20f}
-C {lab_pin.sym} 800 1070 0 0 {name=l_cwire_cp_top lab=cp}
-C {lab_pin.sym} 800 1130 0 0 {name=l_cwire_cp_bottom lab=vss}
-C {capa.sym} 900 1100 0 0 {name=Cwire_cn m=1 value=20f}
-C {lab_pin.sym} 900 1070 0 0 {name=l_cwire_cn_top lab=cn}
-C {lab_pin.sym} 900 1130 0 0 {name=l_cwire_cn_bottom lab=vss}
-C {capa.sym} 1000 1100 0 0 {name=Cwire_outp m=1 value=30f}
-C {lab_pin.sym} 1000 1070 0 0 {name=l_cwire_outp_top lab=outp}
-C {lab_pin.sym} 1000 1130 0 0 {name=l_cwire_outp_bottom lab=vss}
-C {capa.sym} 1100 1100 0 0 {name=Cwire_outn m=1 value=30f}
-C {lab_pin.sym} 1100 1070 0 0 {name=l_cwire_outn_top lab=outn}
-C {lab_pin.sym} 1100 1130 0 0 {name=l_cwire_outn_bottom lab=vss}
-C {capa.sym} 1200 1100 0 0 {name=Cwire_vtop m=1 value=50f}
-C {lab_pin.sym} 1200 1070 0 0 {name=l_cwire_vtop_top lab=vtop}
-C {lab_pin.sym} 1200 1130 0 0 {name=l_cwire_vtop_bottom lab=vss}

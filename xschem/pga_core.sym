@@ -35,9 +35,9 @@ T {tail} 75 44 0 1 0.15 0.15 {}
 B 5 -102.5 -12.5 -97.5 -7.5 {name=nb_buf dir=in}
 L 4 -100 -10 -80 -10 {}
 T {nb_buf} -75 -16 0 0 0.15 0.15 {}
-B 5 -102.5 7.5 -97.5 12.5 {name=pdh dir=in}
+B 5 -102.5 7.5 -97.5 12.5 {name=feed dir=out}
 L 4 -100 10 -80 10 {}
-T {pdh} -75 4 0 0 0.15 0.15 {}
+T {feed} -75 4 0 0 0.15 0.15 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=pdhb dir=in}
 L 4 -100 30 -80 30 {}
 T {pdhb} -75 24 0 0 0.15 0.15 {}
