@@ -18,8 +18,9 @@ Rg3 g3s g3 100
 Rg4 g4s g4 100
 Rg5 g5s g5 100
 
-* pd as a share of vdig, so that one sweep covers the active codes and power-down
-Vpdshare pdshare 0 0
+* code 64 is power-down, whose bits all read 0, so that one sweep covers both
+* a sweep of power-down at every code would restart gmin stepping on the floating collectors each time
+Bpdshare pdshare 0 v = u(v(code) - 63.5)
 Bpd pds 0 v = {vdig} * v(pdshare)
 Rpd pds pd 100
 Vfasts fasts 0 0
@@ -31,13 +32,13 @@ xdut avdd dvdd 0 inp inn outp outn outp outn iref pd fast g0 g1 g2 g3 g4 g5 vtop
 set wr_singlescale
 set wr_vecnames
 option method=gear
-dc Vcode 0 63 1 Vpdshare 0 1 1
+dc Vcode 0 64 1
 let code = v(code)
 let vce_pairp = v(xdut.cp) - v(xdut.tail)
 let vce_pairn = v(xdut.cn) - v(xdut.tail)
 let vce_followp = v(xdut.feed) - v(outp)
 let vce_follown = v(xdut.feed) - v(outn)
-* the pass device's headroom matters only while active, so power-down rows read as 1 V
+* the pass device's headroom matters only while active, so the power-down row reads as 1 V
 let vds_pass = (v(avdd) - v(vtop)) * (1 - v(pdshare)) + v(pdshare)
 wrdata headroom.dat code vce_pairp vce_pairn vce_followp vce_follown vds_pass
 .endc
