@@ -46,8 +46,11 @@ function: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/ except the locked limits it includes
+CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+
 signoff: all
-	signoff run signoff/pga.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: signoff test
 
