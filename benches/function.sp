@@ -17,20 +17,25 @@ xdut avdd dvdd 0 inp inn outp outn iref clk pd g0 g1 g2 g3 g4 g5 pga
 set wr_singlescale
 set wr_vecnames
 option method=gear
-save v(pd) v(sp) v(sn) v(outp) v(outn) v(avdd) v(xdut.xamp.fsh) v(xdut.xamp.cp) v(xdut.xamp.cn) v(xdut.xamp.tail)
-+ v(xdut.xamp.xcore.xbuf.feed) v(xdut.xamp.xservo.srcp) v(xdut.xamp.xservo.srcn) v(xdut.xamp.xservo.tail)
+save v(pd) v(sp) v(sn) v(inp) v(inn) v(outp) v(outn) v(avdd) v(xdut.xamp.fsh) v(xdut.xamp.xservo.dummy1)
++ v(xdut.xamp.cp) v(xdut.xamp.cn) v(xdut.xamp.tail) v(xdut.xamp.xcore.xbuf.feed) v(xdut.xamp.xservo.srcp)
++ v(xdut.xamp.xservo.srcn) v(xdut.xamp.xservo.tail)
 tran 0.5n 6.5u 0 2n
 let pd = v(pd)
 let vin = v(sp) - v(sn)
 let vdiff = v(outp) - v(outn)
 let vcm = (v(xdut.xamp.cp) + v(xdut.xamp.cn)) / 2
 let fsh = v(xdut.xamp.fsh)
+* the servo's own inverter of its fast input, high in normal mode
+let normal = v(xdut.xamp.xservo.dummy1)
 let avdd = v(avdd)
 let steer = (v(xdut.xamp.xservo.srcp) - v(xdut.xamp.xservo.srcn)) / (v(xdut.xamp.xservo.srcp) + v(xdut.xamp.xservo.srcn) - 2 * v(xdut.xamp.xservo.tail))
 let vce_pairp = v(xdut.xamp.cp) - v(xdut.xamp.tail)
 let vce_pairn = v(xdut.xamp.cn) - v(xdut.xamp.tail)
 let vce_followp = v(xdut.xamp.xcore.xbuf.feed) - v(outp)
 let vce_follown = v(xdut.xamp.xcore.xbuf.feed) - v(outn)
-wrdata function.dat pd vin vdiff vcm fsh avdd steer vce_pairp vce_pairn vce_followp vce_follown
+let vbc_pairp = v(inn) - v(xdut.xamp.cp)
+let vbc_pairn = v(inp) - v(xdut.xamp.cn)
+wrdata function.dat pd vin vdiff vcm fsh normal avdd steer vce_pairp vce_pairn vce_followp vce_follown vbc_pairp vbc_pairn
 .endc
 .end

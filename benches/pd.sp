@@ -19,10 +19,9 @@ save i(vavdd) i(vdvdd) i(vinp) i(vinn)
 tran 0.5n 1.5u 0 2n
 let iavdd = -i(vavdd)
 let idvdd = -i(vdvdd)
-* in power-down a follower is fed only through the pair's junctions from its input, so the
-* current each input source delivers is that follower's current
-let ifoln = -i(vinp)
-let ifolp = -i(vinn)
-wrdata pd.dat iavdd idvdd ifolp ifoln
+* current that each input source delivers into its pin
+let iinp = -i(vinp)
+let iinn = -i(vinn)
+wrdata pd.dat iavdd idvdd iinp iinn
 .endc
 .end

@@ -1,14 +1,20 @@
-wake bench: settling 1 us after power-down release, code 63, sequencer running
-.param inac=0 tonea=0 toneb=1 tonec=1 codea=63 codeb=63 tcode=1 vamp=0 ftone=10Meg nclk=45
+wake bench: settling 1 us after each of two power-down releases, code 63, sequencer running
+.param inac=0 tonea=0 toneb=1 tonec=1 codea=63 codeb=63 tcode=1 vamp=0 ftone=10Meg
 .include benches/include/sources.spice
 .include benches/include/code.spice
-.include benches/include/clock.spice
 .include build/pga.spice
 .include build/pga_seq.spice
 
-* pd comes from a register on clk, so it falls just after the edge at 100 ns
-Vpds pds 0 pwl(0 {vdig} 100.3n {vdig} 100.5n 0)
+* pd comes from a register on clk, so each edge follows a clock edge: release at 100 ns from the
+* power-down operating point, a real entry at 1.5 us, and a second release at 3 us
+Vpds pds 0 pwl(0 {vdig} 100.3n {vdig} 100.5n 0 1.5003u 0 1.5005u {vdig} 3.0003u {vdig} 3.0005u 0)
 Rpd pds pd 100
+
+* 50 MHz clock in two bursts of 45 cycles, each from before a release until its count is done, because
+* the gated sequencer does not use the clock in between
+Vclka clka 0 pulse(0 {vdig} 0 0.2n 0.2n 9.8n 20n 45)
+Vclkb clks clka pulse(0 {vdig} 2.9u 0.2n 0.2n 9.8n 20n 45)
+Rclk clks clk 100
 
 xdut avdd dvdd 0 inp inn outp outn iref clk pd g0 g1 g2 g3 g4 g5 pga
 
@@ -16,19 +22,23 @@ xdut avdd dvdd 0 inp inn outp outn iref clk pd g0 g1 g2 g3 g4 g5 pga
 set wr_singlescale
 set wr_vecnames
 option method=gear
-save v(pd) v(outp) v(outn) v(avdd) v(xdut.xamp.fsh) v(xdut.xamp.cp) v(xdut.xamp.cn) v(xdut.xamp.tail)
-+ v(xdut.xamp.xcore.xbuf.feed) v(xdut.xamp.xservo.srcp) v(xdut.xamp.xservo.srcn) v(xdut.xamp.xservo.tail)
-* 12 us past switch-back covers four normal-mode time constants down to a 53 kHz corner
-tran 2n 13u 0 20n
+save v(pd) v(inp) v(inn) v(outp) v(outn) v(avdd) v(xdut.xamp.xservo.dummy1) v(xdut.xamp.cp) v(xdut.xamp.cn)
++ v(xdut.xamp.tail) v(xdut.xamp.xcore.xbuf.feed) v(xdut.xamp.xservo.srcp) v(xdut.xamp.xservo.srcn)
++ v(xdut.xamp.xservo.tail)
+* 12 us past the second switch-back covers four normal-mode time constants down to a 53 kHz corner
+tran 2n 16u 0 20n
 let pd = v(pd)
 let vdiff = v(outp) - v(outn)
-let fsh = v(xdut.xamp.fsh)
+* the servo's own inverter of its fast input, high in normal mode
+let normal = v(xdut.xamp.xservo.dummy1)
 let avdd = v(avdd)
 let steer = (v(xdut.xamp.xservo.srcp) - v(xdut.xamp.xservo.srcn)) / (v(xdut.xamp.xservo.srcp) + v(xdut.xamp.xservo.srcn) - 2 * v(xdut.xamp.xservo.tail))
 let vce_pairp = v(xdut.xamp.cp) - v(xdut.xamp.tail)
 let vce_pairn = v(xdut.xamp.cn) - v(xdut.xamp.tail)
 let vce_followp = v(xdut.xamp.xcore.xbuf.feed) - v(outp)
 let vce_follown = v(xdut.xamp.xcore.xbuf.feed) - v(outn)
-wrdata wake.dat pd vdiff fsh avdd steer vce_pairp vce_pairn vce_followp vce_follown
+let vbc_pairp = v(inn) - v(xdut.xamp.cp)
+let vbc_pairn = v(inp) - v(xdut.xamp.cn)
+wrdata wake.dat pd vdiff normal avdd steer vce_pairp vce_pairn vce_followp vce_follown vbc_pairp vbc_pairn
 .endc
 .end

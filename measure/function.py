@@ -5,7 +5,7 @@ import sys
 from measure.sweep import extreme
 from measure.waveform import (MeasureError, column, crossings, mean_between, read_table,
                               settle_time, sine_amplitude, report)
-from measure.wake import MODE_DEADLINE, STEER_LIMIT, mode_time
+from measure.wake import MODE_DEADLINE, STEER_LIMIT, mode_signal, mode_time
 
 TONE = 10e6
 CM_BAND = 0.02
@@ -32,7 +32,7 @@ def function_figures(table, codes):
     if len(windows) != len(codes):
         raise MeasureError(f"{len(windows)} releases in the record for {len(codes)} codes")
     vin, vdiff, vcm = column(table, "vin"), column(table, "vdiff"), column(table, "vcm")
-    mode, supply, steer = column(table, "fsh"), column(table, "avdd"), column(table, "steer")
+    (mode, rising), supply, steer = mode_signal(table), column(table, "avdd"), column(table, "steer")
     figures = {}
     healthy = True
     gains = {}
@@ -46,7 +46,7 @@ def function_figures(table, codes):
         gains[code] = gain
         settle = settle_time(times, vcm, release, end, CM_BAND)
         settles.append(settle)
-        switched = mode_time(times, mode, supply, release)
+        switched = mode_time(times, mode, supply, release, rising)
         final_steer = mean_between(times, steer, end - TAIL, end)
         ok = switched is not None and switched <= MODE_DEADLINE and abs(final_steer) < STEER_LIMIT
         healthy = healthy and ok
@@ -61,6 +61,8 @@ def function_figures(table, codes):
     figures["cm_settle_ns"] = 1e9 * max(settles)
     figures["healthy"] = 1.0 if healthy else 0.0
     figures["vce_peak_v"] = extreme(table, "vce_", lambda a, b: a > b)[0]
+    if any(name.startswith("vbc_") for name in table):
+        figures["vbc_peak_v"] = extreme(table, "vbc_", lambda a, b: a > b)[0]
     return figures
 
 

@@ -16,6 +16,17 @@ def averages(table, start, stop, groups):
     return results
 
 
+def largest(results, text):
+    """Largest magnitude among figures already averaged, as FIGURE=NAME,NAME."""
+    figure, _, names = text.partition("=")
+    if not figure or not names:
+        raise MeasureError(f"cannot read '{text}', expected FIGURE=NAME,NAME")
+    missing = [name for name in names.split(",") if name not in results]
+    if missing:
+        raise MeasureError(f"'{text}' names {', '.join(missing)}, which no group makes")
+    return figure, max(abs(results[name]) for name in names.split(","))
+
+
 def parse_group(text):
     figure, _, rest = text.partition("=")
     scale, _, names = rest.partition("*")
@@ -33,11 +44,16 @@ def main(argv=None):
     parser.add_argument("--start", type=float, required=True)
     parser.add_argument("--stop", type=float, required=True)
     parser.add_argument("groups", nargs="+", help="FIGURE=SCALE*COLUMN[+COLUMN]")
+    parser.add_argument("--largest", action="append", default=[], help="FIGURE=NAME,NAME, largest magnitude")
     arguments = parser.parse_args(argv)
 
     def compute():
         groups = dict(parse_group(text) for text in arguments.groups)
-        return averages(read_table(arguments.record), arguments.start, arguments.stop, groups)
+        results = averages(read_table(arguments.record), arguments.start, arguments.stop, groups)
+        for text in arguments.largest:
+            figure, value = largest(results, text)
+            results[figure] = value
+        return results
 
     return report("supply", compute)
 

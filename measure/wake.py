@@ -13,51 +13,80 @@ STEER_LIMIT = 0.9
 FAILED_ERROR_MV = 1000.0
 
 
-def release_time(times, pd):
+def release_times(times, pd):
     level = 0.5 * (max(pd) + min(pd))
     edges = crossings(times, pd, level, rising=False)
     if not edges:
         raise MeasureError("pd never falls")
-    return edges[0]
+    return edges
 
 
-def mode_time(times, mode, supply, start):
-    """Time after start at which the level-shifted mode node first falls to its normal level."""
+def mode_signal(table):
+    """The mode node and whether it rises into normal mode.
+
+    normal is the servo's own inverter of its fast input, high in normal mode; fsh is the fast
+    level shifter's output, low in normal mode.
+    """
+    if "normal" in table:
+        return table["normal"], True
+    return column(table, "fsh"), False
+
+
+def mode_time(times, mode, supply, start, rising=False):
+    """Time after start at which the mode node first reaches its normal level."""
     for t, v, s in zip(times, mode, supply):
-        if t >= start and v <= MODE_LOW_SHARE * s:
+        if t < start:
+            continue
+        if (rising and v >= (1 - MODE_LOW_SHARE) * s) or (not rising and v <= MODE_LOW_SHARE * s):
             return t - start
     return None
 
 
-def wake_figures(table):
+def wake_figures(table, releases=None):
     times = column(table, "time")
-    pd = column(table, "pd")
     vdiff = column(table, "vdiff")
-    release = release_time(times, pd)
+    starts = release_times(times, column(table, "pd"))
+    if releases is not None and len(starts) != releases:
+        raise MeasureError(f"{len(starts)} releases in the record, expected {releases}")
     stop = times[-1]
-    if stop - SETTLED_WINDOW < release + WAKE_TIME:
+    if stop - SETTLED_WINDOW < starts[-1] + WAKE_TIME:
         raise MeasureError("the record ends before its settled window")
     settled = mean_between(times, vdiff, stop - SETTLED_WINDOW, stop)
-    error = value_at(times, vdiff, release + WAKE_TIME) - settled
-    mode = mode_time(times, column(table, "fsh"), column(table, "avdd"), release)
+    mode, rising = mode_signal(table)
+    supply = column(table, "avdd")
     steer = mean_between(times, column(table, "steer"), stop - SETTLED_WINDOW, stop)
-    healthy = mode is not None and mode <= MODE_DEADLINE and abs(steer) < STEER_LIMIT
-    return {
-        "error_mv": 1e3 * error if healthy else FAILED_ERROR_MV,
-        "raw_error_mv": 1e3 * error,
+    healthy = abs(steer) < STEER_LIMIT
+    figures = {}
+    errors = []
+    for index, release in enumerate(starts, start=1):
+        error = value_at(times, vdiff, release + WAKE_TIME) - settled
+        switched = mode_time(times, mode, supply, release, rising)
+        healthy = healthy and switched is not None and switched <= MODE_DEADLINE
+        errors.append(error)
+        figures[f"error{index}_mv"] = 1e3 * error
+        figures[f"mode{index}_ns"] = 1e9 * switched if switched is not None else 1e9 * (stop - release)
+    worst = max(errors, key=abs)
+    figures = {
+        "error_mv": 1e3 * worst if healthy else FAILED_ERROR_MV,
+        "raw_error_mv": 1e3 * worst,
         "settled_mv": 1e3 * settled,
-        "mode_ns": 1e9 * mode if mode is not None else 1e9 * (stop - release),
+        "mode_ns": max(figures[f"mode{index}_ns"] for index in range(1, len(starts) + 1)),
         "steer": steer,
         "healthy": 1.0 if healthy else 0.0,
+        **figures,
         "vce_peak_v": extreme(table, "vce_", lambda a, b: a > b)[0],
     }
+    if any(name.startswith("vbc_") for name in table):
+        figures["vbc_peak_v"] = extreme(table, "vbc_", lambda a, b: a > b)[0]
+    return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="wake-up settling error from the wake bench's record")
     parser.add_argument("record", nargs="?", default="wake.dat")
+    parser.add_argument("--releases", type=int, help="number of releases the record must hold")
     arguments = parser.parse_args(argv)
-    return report("wake", lambda: wake_figures(read_table(arguments.record)))
+    return report("wake", lambda: wake_figures(read_table(arguments.record), arguments.releases))
 
 
 if __name__ == "__main__":

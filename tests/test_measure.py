@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from measure import compression, function, loopgain, sweep, wake
+from measure import compression, function, loopgain, overdrive, sweep, wake
 from measure.waveform import (MeasureError, crossings, mean_between, read_table, settle_time,
                               sine_amplitude, value_at)
 
@@ -110,6 +110,61 @@ def test_wake_fails_when_the_servo_is_pinned(tmp_path):
     assert figures["error_mv"] == wake.FAILED_ERROR_MV
 
 
+def two_release_record(tmp_path, errors, normal_after=(650e-9, 650e-9), steer=0.3):
+    """Releases at 0.1 us and 3 us, a real entry at 1.5 us, and the servo's mode node rising into normal mode."""
+    times = grid(8e-6, 2e-9)
+    releases, entry = (0.101e-6, 3.001e-6), 1.501e-6
+    settled, tau = -0.004, 150e-9
+    columns = {name: [] for name in ("time", "pd", "vdiff", "normal", "avdd", "steer", "vce_pair", "vbc_pair")}
+    for t in times:
+        index = 1 if t >= releases[1] else 0
+        release = releases[index]
+        active = t >= release and not (entry <= t < releases[1])
+        columns["time"].append(t)
+        columns["pd"].append(0.0 if active else 1.2)
+        tail = errors[index] * math.exp(-(t - release - 1e-6) / tau)
+        columns["vdiff"].append(settled + tail if active else 0.0)
+        columns["normal"].append(1.8 if active and t - release > normal_after[index] else 0.0)
+        columns["avdd"].append(1.8)
+        columns["steer"].append(steer)
+        columns["vce_pair"].append(1.3 if t < 1e-6 else 1.1)
+        columns["vbc_pair"].append(0.25 if index else 0.4 if t < 0.3e-6 else 0.1)
+    return write_table(tmp_path / "wake.dat", columns)
+
+
+@pytest.mark.parametrize("errors", [(0.002, -0.007), (-0.007, 0.002), (0.006, 0.003)])
+def test_wake_takes_the_worse_release_in_either_order(tmp_path, errors):
+    figures = wake.wake_figures(read_table(two_release_record(tmp_path, errors)), releases=2)
+    worst = max(errors, key=abs)
+    assert figures["error_mv"] == pytest.approx(1e3 * worst, abs=0.02)
+    assert figures["error1_mv"] == pytest.approx(1e3 * errors[0], abs=0.02)
+    assert figures["error2_mv"] == pytest.approx(1e3 * errors[1], abs=0.02)
+    assert figures["settled_mv"] == pytest.approx(-4.0, abs=0.02)
+    assert figures["vce_peak_v"] == pytest.approx(1.3)
+    assert figures["vbc_peak_v"] == pytest.approx(0.4)
+
+
+def test_wake_reads_the_servo_mode_node_rising(tmp_path):
+    figures = wake.wake_figures(read_table(two_release_record(tmp_path, (0.001, 0.001))), releases=2)
+    assert figures["healthy"] == 1.0
+    assert figures["mode1_ns"] == pytest.approx(652, abs=3)
+    assert figures["mode2_ns"] == pytest.approx(652, abs=3)
+
+
+@pytest.mark.parametrize("normal_after", [(650e-9, 5e-6), (5e-6, 650e-9), (650e-9, 750e-9)])
+def test_wake_fails_when_either_release_stays_in_fast_mode(tmp_path, normal_after):
+    path = two_release_record(tmp_path, (0.001, 0.001), normal_after=normal_after)
+    figures = wake.wake_figures(read_table(path), releases=2)
+    assert figures["error_mv"] == wake.FAILED_ERROR_MV
+    assert figures["raw_error_mv"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_wake_refuses_a_missing_release(tmp_path):
+    path = two_release_record(tmp_path, (0.001, 0.001))
+    assert wake.main([path, "--releases", "3"]) == 1
+    assert wake.main([path, "--releases", "2"]) == 0
+
+
 def test_wake_refuses_a_record_without_release(tmp_path):
     path = wake_record(tmp_path, 0.001, release=10e-6)
     with pytest.raises(MeasureError):
@@ -164,6 +219,14 @@ def test_function_range_follows_the_codes_not_the_order(tmp_path):
 def test_function_fails_when_fast_mode_never_ends(tmp_path):
     figures = function.function_figures(read_table(function_record(tmp_path, (21.0, -8.0), mode_fall=5e-6)), [63, 0])
     assert figures["gain_range_db"] == function.FAILED_RANGE_DB
+
+
+def test_function_reads_the_servo_mode_node_rising(tmp_path):
+    table = read_table(function_record(tmp_path, (21.0, -8.0)))
+    table["normal"] = [1.8 - v for v in table.pop("fsh")]
+    assert function.function_figures(table, [63, 0])["gain_range_db"] == pytest.approx(29.0, abs=0.02)
+    table["normal"] = [0.0] * len(table["time"])
+    assert function.function_figures(table, [63, 0])["gain_range_db"] == function.FAILED_RANGE_DB
 
 
 def test_function_refuses_a_missing_release(tmp_path):
@@ -349,6 +412,26 @@ def test_supply_refuses_an_unknown_column(tmp_path):
     assert supply.main([path, "--start", "0", "--stop", "1e-6", "idd_ua=1e6*iavdd+ivdd"]) == 1
 
 
+@pytest.mark.parametrize("pins", [(0.05e-6, -0.12e-6), (-0.12e-6, 0.05e-6)])
+def test_supply_largest_takes_the_worst_pin_in_either_order(tmp_path, capsys, pins):
+    from measure import supply
+    times = grid(1e-6, 1e-9)
+    path = write_table(tmp_path / "pd.dat", {"time": times, "iinp": [pins[0]] * len(times),
+                                             "iinn": [pins[1]] * len(times)})
+    assert supply.main([path, "--start", "0.5e-6", "--stop", "1e-6", "iinp_ua=1e6*iinp", "iinn_ua=1e6*iinn",
+                        "--largest", "iin_max_ua=iinp_ua,iinn_ua"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["iin_max_ua"]) == pytest.approx(0.12)
+
+
+def test_supply_largest_refuses_a_figure_no_group_makes(tmp_path):
+    from measure import supply
+    times = grid(1e-6, 1e-9)
+    path = write_table(tmp_path / "pd.dat", {"time": times, "iinp": [1e-8] * len(times)})
+    assert supply.main([path, "--start", "0", "--stop", "1e-6", "iinp_ua=1e6*iinp",
+                        "--largest", "iin_max_ua=iinp_ua,iinn_ua"]) == 1
+
+
 # noise summary
 
 NOISE_SUMMARY = """frequency = 1.0000000000e+07
@@ -383,3 +466,69 @@ def test_noise_refuses_a_garbled_summary(tmp_path):
     path = tmp_path / "summary.txt"
     path.write_text("inoise_spectrum = x\n")
     assert noise.main([str(path)]) == 1
+
+
+# overdrive recovery
+
+def overdrive_record(tmp_path, kick, tau=1.5e-6, settled=0.003, stop=16e-6, burst=(1e-6, 2e-6)):
+    """A 300 mV 10 MHz burst that clips the output, then a decay of kick with time constant tau."""
+    times = grid(stop, 2e-9)
+    columns = {name: [] for name in ("time", "vin", "vdiff", "steer", "vce_pair", "vce_follower")}
+    for t in times:
+        inside = burst[0] <= t <= burst[1]
+        tone = 0.3 * math.sin(2 * math.pi * 10e6 * (t - burst[0])) if inside else 0.0
+        columns["time"].append(t)
+        columns["vin"].append(tone)
+        if t < burst[0]:
+            out = settled
+        elif inside:
+            out = settled + 0.6 * math.tanh(10 * tone)
+        else:
+            out = settled + kick * math.exp(-(t - burst[1]) / tau)
+        columns["vdiff"].append(out)
+        columns["steer"].append(0.5 if inside and t > burst[1] - 0.1e-6 else 0.1)
+        columns["vce_pair"].append(1.2)
+        columns["vce_follower"].append(1.42 if inside and tone < -0.29 else 1.1)
+    return write_table(tmp_path / "overdrive.dat", columns)
+
+
+@pytest.mark.parametrize("kick", [0.04, -0.04])
+def test_overdrive_recovery_of_a_known_decay(tmp_path, kick):
+    figures = overdrive.overdrive_figures(read_table(overdrive_record(tmp_path, kick)))
+    assert figures["recovery_us"] == pytest.approx(1.5 * math.log(4), abs=0.005)
+    assert figures["settled_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figures["burst_mv"] == pytest.approx(300, abs=1)
+    assert figures["steer_end"] == pytest.approx(0.5, abs=0.03)
+    assert figures["vce_peak_v"] == pytest.approx(1.42)
+
+
+def test_overdrive_recovery_counts_from_the_burst_end(tmp_path):
+    early = overdrive.overdrive_figures(read_table(overdrive_record(tmp_path, 0.04, burst=(1e-6, 2e-6))))
+    late = overdrive.overdrive_figures(read_table(overdrive_record(tmp_path, 0.04, burst=(1e-6, 3e-6))))
+    assert early["recovery_us"] == pytest.approx(late["recovery_us"], abs=0.005)
+    assert overdrive.overdrive_figures(read_table(overdrive_record(tmp_path, 0.008)))["recovery_us"] < 0.01
+
+
+def test_overdrive_refuses_a_recovery_that_reaches_the_settled_window(tmp_path):
+    path = overdrive_record(tmp_path, 0.1, tau=3e-6, stop=6e-6)
+    with pytest.raises(MeasureError):
+        overdrive.overdrive_figures(read_table(path))
+    assert overdrive.main([path]) == 1
+
+
+def test_overdrive_refuses_a_record_without_burst(tmp_path):
+    path = overdrive_record(tmp_path, 0.04)
+    table = read_table(path)
+    table["vin"] = [0.0] * len(table["time"])
+    with pytest.raises(MeasureError):
+        overdrive.overdrive_figures(table)
+    del table["vin"]
+    with pytest.raises(MeasureError):
+        overdrive.overdrive_figures(table)
+
+
+def test_overdrive_refuses_a_garbled_record(tmp_path):
+    path = tmp_path / "overdrive.dat"
+    path.write_text("time vin vdiff\n0 0 x\n")
+    assert overdrive.main([str(path)]) == 1
+    assert overdrive.main([str(tmp_path / "absent.dat")]) == 1

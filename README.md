@@ -36,7 +36,7 @@ avdd - 0.52 V. Switches, mirrors and the servo use sg13_hv MOS.
 | dvdd | supply | 1.08 to 1.32 V | sequencer and level-shifter inputs |
 | vss | ground | 0 V | common ground |
 | inp, inn | input | 1.15 V common mode | DC-coupled differential input from a 100 ohm differential source |
-| outp, outn | output | about avdd - 0.52 V - VBE | differential output into 1 pF each, pulled low in power-down |
+| outp, outn | output | about avdd - 0.52 V - VBE | differential output into 1 pF each, undriven in power-down |
 | iref | input | about 0.8 V | 10 uA reference current sunk by the macro, also in power-down |
 | clk | input | dvdd logic | 50 MHz sequencer clock |
 | pd | input | dvdd logic | 1 powers the macro down, acting without waiting for clk |
@@ -45,9 +45,13 @@ avdd - 0.52 V. Switches, mirrors and the servo use sg13_hv MOS.
 The input must carry no signal while the servo is in its fast mode, from release until 700 ns
 after it. A tone present then is partly stored on the servo's filter capacitors at switch-back and
 decays with the normal-mode time constant. The operating range ends at 3 dB of gain compression
-(about 50 mV differential peak at the input at code 63 and -40 C). Harder drive at slow_cold takes
-the output followers past 1.5 V collector-emitter, up to 1.53 V at 150 mV (p1db bench at
-slow_cold, with its sweep run to 150 mV).
+(about 50 mV differential peak at the input at code 63 and -40 C). Harder drive clips the output.
+The followers' collectors are fed 0.2 V below vtop, so a 300 mV differential-peak 10 MHz burst of
+1 us at code 63 leaves every npn13G2 at 1.40 V collector-emitter or less (overdrive bench at ss,
+1.9 V, -40 C). With an input offset the clipped output carries a DC component that the servo
+integrates during the burst, and the output takes up to 1.9 us after it to return within 10 mV of
+its settled value (overdrive bench, 20 mismatch samples at typ). The next power-down resets the
+servo.
 
 ## Results
 
