@@ -3,27 +3,15 @@ import math
 import sys
 
 from measure.sweep import extreme
-from measure.waveform import (MeasureError, column, crossings, mean_between, read_table,
+from measure.waveform import (MeasureError, column, mean_between, read_table,
                               settle_time, sine_amplitude, report)
-from measure.wake import MODE_DEADLINE, STEER_LIMIT, mode_signal, mode_time
+from measure.wake import MODE_DEADLINE, STEER_LIMIT, mode_signal, mode_time, release_windows
 
 TONE = 10e6
 CM_BAND = 0.02
 GAIN_START = 1.2e-6
 TAIL = 0.2e-6
-GUARD = 20e-9
 FAILED_RANGE_DB = 0.0
-
-
-def release_windows(times, pd):
-    level = 0.5 * (max(pd) + min(pd))
-    falls = crossings(times, pd, level, rising=False)
-    rises = crossings(times, pd, level, rising=True)
-    windows = []
-    for fall in falls:
-        later = [rise for rise in rises if rise > fall]
-        windows.append((fall, later[0] - GUARD if later else times[-1]))
-    return windows
 
 
 def function_figures(table, codes):
@@ -46,7 +34,7 @@ def function_figures(table, codes):
         gains[code] = gain
         settle = settle_time(times, vcm, release, end, CM_BAND)
         settles.append(settle)
-        switched = mode_time(times, mode, supply, release, rising)
+        switched = mode_time(times, mode, supply, release, end, rising)
         final_steer = mean_between(times, steer, end - TAIL, end)
         ok = switched is not None and switched <= MODE_DEADLINE and abs(final_steer) < STEER_LIMIT
         healthy = healthy and ok

@@ -11,14 +11,19 @@ MODE_DEADLINE = 700e-9
 MODE_LOW_SHARE = 0.1
 STEER_LIMIT = 0.9
 FAILED_ERROR_MV = 1000.0
+GUARD = 20e-9
 
 
-def release_times(times, pd):
+def release_windows(times, pd):
+    """Each release and the end of its window, just before the next power-down or the record's end."""
     level = 0.5 * (max(pd) + min(pd))
-    edges = crossings(times, pd, level, rising=False)
-    if not edges:
-        raise MeasureError("pd never falls")
-    return edges
+    falls = crossings(times, pd, level, rising=False)
+    rises = crossings(times, pd, level, rising=True)
+    windows = []
+    for fall in falls:
+        later = [rise for rise in rises if rise > fall]
+        windows.append((fall, later[0] - GUARD if later else times[-1]))
+    return windows
 
 
 def mode_signal(table):
@@ -32,20 +37,30 @@ def mode_signal(table):
     return column(table, "fsh"), False
 
 
-def mode_time(times, mode, supply, start, rising=False):
-    """Time after start at which the mode node first reaches its normal level."""
+def mode_time(times, mode, supply, start, stop, rising=False):
+    """Time after start from which the mode node stays at its normal level until stop, else None.
+
+    A mode that reaches normal early and leaves it again, as an inverted mode sense does, gives None.
+    """
+    since = None
     for t, v, s in zip(times, mode, supply):
-        if t < start:
+        if t < start or t > stop:
             continue
-        if (rising and v >= (1 - MODE_LOW_SHARE) * s) or (not rising and v <= MODE_LOW_SHARE * s):
-            return t - start
-    return None
+        normal = v >= (1 - MODE_LOW_SHARE) * s if rising else v <= MODE_LOW_SHARE * s
+        if not normal:
+            since = None
+        elif since is None:
+            since = t
+    return None if since is None else since - start
 
 
 def wake_figures(table, releases=None):
     times = column(table, "time")
     vdiff = column(table, "vdiff")
-    starts = release_times(times, column(table, "pd"))
+    windows = release_windows(times, column(table, "pd"))
+    if not windows:
+        raise MeasureError("pd never falls")
+    starts = [release for release, _ in windows]
     if releases is not None and len(starts) != releases:
         raise MeasureError(f"{len(starts)} releases in the record, expected {releases}")
     stop = times[-1]
@@ -58,9 +73,9 @@ def wake_figures(table, releases=None):
     healthy = abs(steer) < STEER_LIMIT
     figures = {}
     errors = []
-    for index, release in enumerate(starts, start=1):
+    for index, (release, end) in enumerate(windows, start=1):
         error = value_at(times, vdiff, release + WAKE_TIME) - settled
-        switched = mode_time(times, mode, supply, release, rising)
+        switched = mode_time(times, mode, supply, release, end, rising)
         healthy = healthy and switched is not None and switched <= MODE_DEADLINE
         errors.append(error)
         figures[f"error{index}_mv"] = 1e3 * error

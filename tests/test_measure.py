@@ -151,6 +151,14 @@ def test_wake_reads_the_servo_mode_node_rising(tmp_path):
     assert figures["mode2_ns"] == pytest.approx(652, abs=3)
 
 
+def test_wake_fails_when_the_mode_sense_is_inverted(tmp_path):
+    table = read_table(two_release_record(tmp_path, (0.001, 0.001)))
+    active = [pd < 0.6 for pd in table["pd"]]
+    table["normal"] = [1.8 - v if on else v for v, on in zip(table["normal"], active)]
+    figures = wake.wake_figures(table, releases=2)
+    assert figures["error_mv"] == wake.FAILED_ERROR_MV
+
+
 @pytest.mark.parametrize("normal_after", [(650e-9, 5e-6), (5e-6, 650e-9), (650e-9, 750e-9)])
 def test_wake_fails_when_either_release_stays_in_fast_mode(tmp_path, normal_after):
     path = two_release_record(tmp_path, (0.001, 0.001), normal_after=normal_after)
@@ -226,6 +234,12 @@ def test_function_reads_the_servo_mode_node_rising(tmp_path):
     table["normal"] = [1.8 - v for v in table.pop("fsh")]
     assert function.function_figures(table, [63, 0])["gain_range_db"] == pytest.approx(29.0, abs=0.02)
     table["normal"] = [0.0] * len(table["time"])
+    assert function.function_figures(table, [63, 0])["gain_range_db"] == function.FAILED_RANGE_DB
+
+
+def test_function_fails_when_the_mode_sense_is_inverted(tmp_path):
+    table = read_table(function_record(tmp_path, (21.0, -8.0)))
+    table["normal"] = table.pop("fsh")
     assert function.function_figures(table, [63, 0])["gain_range_db"] == function.FAILED_RANGE_DB
 
 
