@@ -5,8 +5,8 @@ wake bench: settling 1 us after each of two power-down releases, code 63, sequen
 .include build/pga.spice
 .include build/pga_seq.spice
 
-* pd comes from a register on clk, so each edge follows a clock edge: release at 100 ns from the
-* power-down operating point, a real entry at 1.5 us, and a second release at 3 us
+* pd comes from a register on clk: a release just after the edge at 100 ns from the power-down
+* operating point, a real entry at 1.5 us, and a second release just after the edge at 3 us
 Vpds pds 0 pwl(0 {vdig} 100.3n {vdig} 100.5n 0 1.5003u 0 1.5005u {vdig} 3.0003u {vdig} 3.0005u 0)
 Rpd pds pd 100
 
