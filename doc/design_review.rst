@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and saw only the
 requirements and the plan. They worked concrete cases through it by hand and reported only faults
 they could show. The plan was fixed for each finding below. A second reading of the plan later
-added the cases at the end of the table.
+added the ninth case, and a review of the first circuit, run outside CI at eight corners, added the
+cases after it.
 
 .. list-table::
    :header-rows: 1
@@ -19,24 +20,24 @@ added the cases at the end of the table.
      - high
      - Eight separate Nx = 1 instances a side. The push-pull transconductor corrects at least
        65 uA differential with no net DC in either collector.
-     - offset bench (30 samples, four corners) with the servo's steering fraction. The
-       300-sample run outside CI is not done yet.
+     - offset bench (30 samples, four corners) with the servo's steering fraction, and the
+       300-sample run of make montecarlo recorded in doc/verification.rst
    * - Power-down current at 125 C. The inputs stay at 1.15 V, the junctions lift the floating
        collectors, and followers with their collectors on avdd conduct 20 to 36 uA into the
        grounded outputs, with up to 1.9 V across them.
      - high
-     - The follower collectors hang from vtop, which only the pass device feeds. With the pass
-       device off in power-down no npn13G2 has a path from avdd.
-     - pd bench at 125 C on every corner, printing each follower's current (1.5 to 1.7 uA, drawn
-       from the input source through the pair's junctions, none from avdd); headroom bench
-       including the power-down operating point
+     - The follower collectors are fed from a regulator below vtop that, like the pass device,
+       is off in power-down, so no npn13G2 has a path from avdd.
+     - pd bench at 125 C on every corner, printing the supply and input pin currents; headroom
+       bench including the power-down operating point
    * - A macro stuck in fast mode, or a servo pinned at its limit, passes every row, because a
        frozen output has no wake error and a 3 MHz high-pass costs only 0.4 dB at 10 MHz.
      - high
-     - The wake and function benches print a failing figure unless the level-shifted mode node
-       is low by 700 ns after release and the servo steers under 90% of its range at the end.
-     - wake and function benches, and the tests of their measurement. The planted fault that
-       holds the fast level shifter high is not built yet.
+     - The wake and function benches print a failing figure unless the mode at the servo's
+       switches is normal by 700 ns after release and stays so, and the servo steers under 90%
+       of its range at the end.
+     - wake and function benches, the tests of their measurement, and the planted fault
+       servo_mode_swapped
    * - Power-down current on dvdd. The stock flow maps an inferred clock gate to a wire, leaving
        the counter clocked at 50 MHz (7.4 to 8.7 uA).
      - medium
@@ -69,6 +70,56 @@ added the cases at the end of the table.
        switched to avdd at release and their bases still low, VCE stays above 1.5 V until the
        outputs pass 0.4 V, and the headroom bench sees only settled points.
      - high
-     - The follower collectors hang from vtop, so they rise with the collector common mode.
+     - The follower collectors hang below vtop, so they rise with the collector common mode.
        The wake, function and p1db transients hold the peak VCE of every npn13G2 to 1.5 V.
      - the project's own rows vce_wake, vce_function and vce_p1db
+   * - Power-down at 125 C. Each input source drove 1.5 to 1.7 uA through the pair's
+       base-collector junction and the follower into the output pull-down, 3 to 3.5 uA in all.
+     - medium
+     - The output pull-downs are removed, so the outputs are undriven in power-down and the
+       junction path ends on the 1 pF loads.
+     - pd bench printing each input pin's current, with the project's own row pd_input_current
+       (0.2 uA per pin at 125 C, every corner)
+   * - Follower VCE under overdrive. A 200 mV differential-peak burst at 10 MHz gave 1.53 V at
+       slow_cold and 1.59 V at ss, 1.9 V, -40 C, because the pinned output's sink falls into
+       triode and a collector resistor loses its drop with the follower's current.
+     - high
+     - The follower collectors are fed from a flipped voltage follower held one replica drop
+       (0.2 V) below vtop, and VCE is probed at that node, the core's feed port.
+     - overdrive bench (300 mV differential peak) with the rows vce_overdrive at every corner and
+       vce_overdrive_high_supply at ss, 1.9 V, -40 C; vce_p1db_high_supply on the p1db bench
+   * - Release after a real power-down entry, with the outputs undriven. Floating collectors and
+       vtop could park anywhere, and a power-down operating point at -40 C sets them by gmin.
+     - medium
+     - The wake bench releases twice, once from the power-down operating point and once after a
+       real entry from the active state, and takes the worse error. The function bench's second
+       release follows a real entry.
+     - wake and function benches with the rows vce_wake and vce_function; both print the pair's
+       largest base-collector forward bias
+   * - Overdrive recovery. With an input offset the clipped output carries a DC component that
+       the servo integrates during the burst and that decays with the normal-mode time constant.
+     - medium
+     - No circuit change. Recovery is printed with the wake bench's mismatch samples and the
+       README states it. The next power-down resets the servo.
+     - stretch row overdrive_recovery, 20 mismatch samples at typ
+   * - Collector load on the drawn core. The devices on each collector already come to about
+       150 fF, and a core bandwidth bench without the servo would read about twice the real figure.
+     - low
+     - The drawn wiring adds at most 40 fF a collector, and the core bench loads the extracted
+       core with the DAC on its tail and the servo on its collectors.
+     - core bench of signoff/pga_core.toml (row core_bandwidth), and the ac bench of signoff/pga.toml
+       on the extracted core
+   * - The common-mode probe sat at vtop inside the drawn cell, so the stab bench rebuilt the
+       amplifier from its leaves and could not reach an extracted core.
+     - medium
+     - The core brings out the pass device's drain (vtop) and the loads' top (vload) as two pins,
+       which pga_amp passes out and pga joins.
+     - stab bench, which instantiates pga_amp with its probe between the two pins
+   * - A servo whose mode reaches normal once and then leaves it, as a swapped or inverted fast
+       net at the servo does, passed the mode check, which looked only for the first time the
+       level shifter's output went low.
+     - high
+     - The mode is read at the servo's own inverter of its fast input and must stay at its normal
+       level from 700 ns after each release to the end of that release's window.
+     - planted fault servo_mode_swapped (function_typ), and the measurement tests of an inverted
+       mode sense

@@ -42,6 +42,37 @@ Common-mode loop margin of 55 degrees at code 0
 Followers at 0.325 mA instead of 0.35 mA
    The sinks sit at a lower VDS than the bias diode. The sinks went from 44 to 48 units.
 
+Follower feed
+-------------
+
+Common-mode loop margin of 23.6 degrees at code 0
+   Once the followers were fed from their own regulator, the main pass device carried only
+   about 24 uA at code 0, and its pole moved down to the loop's crossover. The regulator's
+   64 uA replica current now flows through the pass device, and a 1.7 kohm rppd in series with
+   the Miller capacitor adds a zero near the crossover (77.4 degrees at typ, stab bench).
+
+Operating point failed with the regulator's PMOS wells on their sources
+   The common-gate device and its replica had their wells on their own sources. Both wells are
+   now on avdd, and the body effect still matches because the feed and the replica's source
+   sit at the same level.
+
+Feed pumped to 2.1 V at power-down entry
+   When fg jumps to avdd, the capacitor between fg and the feed couples the feed above avdd. A
+   PMOS switch ties the feed to vtop in power-down and returns the charge within a few ns.
+
+Power-down operating point failed at ff, 1.9 V, 125 C
+   The first tie was an NMOS gated by pdh, which could not pass a node near avdd. It was
+   replaced by the PMOS gated by pdhb.
+
+Collector sag at release left in place
+   At each release the DAC's current arrives before the pass device has lifted vtop, so the
+   collectors sag to about 0.28 V for about 30 ns at typ. A capacitor from pdh to the pass gate
+   removed the sag but lifted vtop to 1.78 V before any tail current flowed and took a
+   follower to 1.41 V at power-down entry at ss, 1.9 V, -40 C, so it was not kept. A faster
+   error amplifier moved the sag by only 30 mV. Delaying the DAC's bias line is the remaining
+   fix. The pair's largest base-collector forward bias is printed by the wake and function
+   benches (vbc_peak_v).
+
 Offset servo and level shifter
 ------------------------------
 
@@ -77,8 +108,82 @@ Block bench started from the active state
    mode sources are now PWL only, set by alter for the op and ac runs, with reset before the
    transient.
 
+Drawn core
+----------
+
+Each entry below was met while drawing pga_core, and was found by ``signoff run
+signoff/pga_core.toml --only drawn`` unless it says otherwise.
+
+Dummy straps short of the guard ring (M1 spacing)
+   The Metal1 straps that short the pair's dummies stopped 0.04 um short of the ring's Metal1.
+   They now run into it.
+
+Notches at the guard ring's corners (M1)
+   The Metal1 of the four ptap1 bars does not join at the corners. Continuous Metal1 is drawn
+   along each side.
+
+Thick-oxide spacing between MOS units (TGO.e)
+   Neighbouring sg13_hv units 0.46 um apart left their thick-oxide layers apart by less than
+   0.86 um. Units are now placed 0.5 um apart, so that the layer merges.
+
+Implant spacing (pSD.b)
+   The followers' pSD was 0.24 um apart and the PMOS units' 0.14 um. The followers were moved
+   apart and PMOS units placed 0.3 um apart, so that the implant merges.
+
+Intermediate metal area of via stacks (M2.d, M3.d)
+   via_stack draws intermediate pads of only 0.29 x 0.2 um. The script adds 0.4 x 0.4 um pads on
+   every intermediate metal.
+
+Via too close to a follower's emitter (M2.b)
+   A stacked via on the follower base strip sat too close to the emitter pad. It was moved off
+   the strip on a Metal1 extension.
+
+PMOS far from a well tie (LU.a)
+   PMOS devices lay more than 20 um from an n-well tie. Rows of ntap1 were added.
+
+Buried layer notch (NBL.b)
+   The ntap1 of an isolated well drew its own nBuLay, which made a notch against the layer that
+   the deck derives from the merged well. The tap was shortened to lie inside the derived layer.
+
+Shorts found by LVS
+   vtop to avdd, where a Metal3 to Metal5 stack dropped through the avdd Metal4 vertical;
+   nb_buf and ref to vss, where intermediate via pads touched the sinks' vss vertical; pdhb and
+   fg to avdd, where a Metal2 jog crossed the avdd vertical. Each stack, pad or jog was moved.
+
+Opens found by LVS
+   The follower base wire stopped short, and the bias row's gate line, the ref bus and the
+   amplifier tail were split between separately drawn rows. The lines now run across the rows.
+
+Collector coupling of 2.1 fF per crossing band
+   The cp and cn tracks ran 1 um apart. At 2.4 um the coupling is 1.2 fF per band, and each
+   collector carries about 18 fF of wiring (extraction of signoff/pga_core.toml).
+
+Probes of the feed node lost on the extracted core
+   The benches probed the follower feed as xcore.xbuf.feed, a name that only the schematic
+   has, because the extracted core is flat. The feed is now a port of the core, labelled in the
+   top cell, and the benches probe it as the pga_amp net feed. The port took the place of pdh,
+   which the core stopped using once the output pull-downs went.
+
 Benches and measurement
 -----------------------
+
+Overdrive run stopped with "timestep too small"
+   A 10 ns step limit failed at the onset of the 300 mV burst. The bench keeps a 2 ns limit.
+
+Input pin current read as a missing unit prefix
+   signoff read 1.8e-5 uA as a figure that lacks its prefix. The pd bench lists iin_max_ua in
+   as_printed, because the input current in power-down really is about 18 pA.
+
+Overdrive recovery under-reported on a short record
+   When the record ended before the servo's normal-mode decay, its settled window was biased.
+   The measurement now refuses a record whose output drifts by more than 1 mV across that
+   window.
+
+Mode check passed an inverted mode sense
+   A copy with the servo's two fast pins swapped at its instance passed the function bench at
+   typ. The servo was normal at release and fast from the end of the count, and the check only
+   looked for the first time the mode reached its normal level. It now requires the mode to
+   stay normal to the end of each release's window.
 
 Followers past 1.5 V in the p1db sweep at slow_cold
    The sweep drove the input to 150 mV differential peak, about five times the 1 dB input, where

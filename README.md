@@ -9,7 +9,9 @@ the first 32 clock cycles after release, then back to its normal corner of about
 The signal path is one common-emitter npn13G2 pair with rppd loads, whose tail current comes from a
 6-bit binary-weighted current DAC, so the gain is linear in the code. Emitter followers drive the
 two 1 pF ADC inputs, and a common-mode loop around a PMOS pass device holds the collectors at
-avdd - 0.52 V. Switches, mirrors and the servo use sg13_hv MOS.
+avdd - 0.52 V. The followers' collectors hang from their own node, held 0.2 V below the loads' top
+by a PMOS flipped voltage follower, so that no npn13G2 sees more than 1.5 V even when the output
+clips. Switches, mirrors and the servo use sg13_hv MOS.
 
 ```
   iref ──►┌──────────┐ nb_dac, nb_buf,  ┌──────────┐
@@ -25,7 +27,7 @@ avdd - 0.52 V. Switches, mirrors and the servo use sg13_hv MOS.
                                │ pga_servo: two low-     │◄───────│ pga_seq      │◄── clk, pd
                                │ passes, preamp, Gm      │ pga_ls │ (dvdd)       │
                                └─────────────────────────┘        └──────────────┘
-  pga_core is pga_gain and pga_buf in one cell, the one that will be drawn
+  pga_core is pga_gain and pga_buf in one drawn cell; pga joins its vtop and vload pins
 ```
 
 ## Pins
@@ -106,8 +108,11 @@ $PDK_ROOT, two commands do all the set-up and work.
 
 | command | what it does |
 | --- | --- |
+| `make layout` | draws pga_core into build/gds/pga_core.gds with layout/pga_core.py (part of `make all`) |
 | `make function` | the main job: the function bench at typ, printing the gain at codes 63 and 0 and the common-mode settling, the wake bench at typ with 20 mismatch samples, printing the wake-up error, and the PNG of the wake-up waveforms in build/wake_typ.png |
-| `make check` | the test command: builds everything, runs `signoff run signoff/pga.toml` whole and the measurement tests (pytest) |
+| `make check` | the test command: builds everything, runs `signoff run` whole on every configuration in signoff/ (pga.toml and pga_core.toml) and the measurement tests (pytest) |
+| `make crossings` | every bench once at the four crossings of sweeps/crossings.toml, outside CI (doc/verification.rst) |
+| `make montecarlo` | the offset bench with 300 samples at every corner and the wake bench with 100 at slow_cold and fast_cold, outside CI (doc/verification.rst) |
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`, then prints signoff/pending.
 On a clean clone with 8 cores the spec check of `signoff run` took 668 s and the whole of `.ci/run`
@@ -117,10 +122,13 @@ about 16 minutes (2026-12-20); the verdict was SIGNOFF OPEN, with only the pendi
 
 | folder | contents |
 | --- | --- |
-| cells | one SPICE subcircuit a block, with the reason for each size beside the device |
+| cells | one SPICE subcircuit a block, with the reason for each size beside the device; pga_core lists pga_gain and pga_buf |
+| layout | the KLayout script that draws pga_core from the kit's PCells |
 | xschem | the top-level schematics pga and pga_amp and a symbol for each leaf; the build netlists them into build/pga.spice |
 | logic | the sequencer RTL and its ngspice co-simulation wrapper |
 | benches | the signoff benches, their shared sources, and benches/blocks, the block benches run by hand while designing (not run in CI) |
 | measure | the measurement code that the benches' post scripts run, tested in tests |
-| signoff | the configuration, the locked limits and the pending list |
-| doc | the design review, the design failures and the plots |
+| signoff | the configurations (pga.toml for the macro, pga_core.toml for the drawn core), the locked limits and the pending list |
+| sweeps | the configuration of the crossings, run by make crossings outside CI |
+| tests | the measurement tests, their cases in tests/cases and the planted faults in tests/faults |
+| doc | the design review, the design failures, the verification outside CI and the plots |
