@@ -167,6 +167,11 @@ Probes of the feed node lost on the extracted core
 Benches and measurement
 -----------------------
 
+Core bench broke when the core's ports changed
+   The first core bench rebuilt pga_amp from its leaves, so it still wired pdh where the feed
+   port had taken its place, and its operating point failed at every corner. It now
+   instantiates pga_amp from the built netlist, as the ac bench does.
+
 Overdrive run stopped with "timestep too small"
    A 10 ns step limit failed at the onset of the 300 mV burst. The bench keeps a 2 ns limit.
 

@@ -57,42 +57,80 @@ servo.
 
 ## Results
 
-Every figure below comes from the transistor-level schematic netlist (no layout is drawn yet), run
-by `signoff sim signoff/pga.toml BENCH --corner CORNER` on 2026-12-20 with the cells of this
-revision. Offset and wake figures are 3 sigma of 30 and 20 fixed-seed mismatch samples. The
-corners are typ (tt, 1.8 V, 27 C), slow_hot (ss, 1.7 V, 125 C), fast_cold (ff, 1.9 V, -40 C) and
-slow_cold (ss, 1.7 V, -40 C); resistors, capacitors and the npn13G2 follow the process corner.
+The figures below come from that clean-clone run of `.ci/run` (see Use) on this revision
+(`signoff run signoff/pga.toml` and `signoff run signoff/pga_core.toml`). Every bench of the macro
+simulates pga_core as extracted from its drawn layout (capacitance only), with the other blocks as
+transistor-level schematics; the core bandwidth row is the core's own configuration. Offset,
+wake and overdrive recovery figures are 3 sigma, or the worst sample, of 30, 20 and 20 fixed-seed
+mismatch samples. The corners are typ (tt, 1.8 V, 27 C), slow_hot (ss, 1.7 V, 125 C), fast_cold
+(ff, 1.9 V, -40 C) and slow_cold (ss, 1.7 V, -40 C); resistors, capacitors and the npn13G2
+follow the process corner.
 
-| figure | bench | specification's limit | typ | slow_hot | fast_cold | slow_cold | status |
+| figure | bench | limit | typ | slow_hot | fast_cold | slow_cold | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | gain range, codes 0 to 63 (dB) | ac | 24 or more | 29.64 | 29.70 | 29.59 | 29.42 | met |
-| gain at code 63, 10 MHz (dB) | ac | not specified | 20.94 | 19.42 | 22.20 | 23.43 | |
-| -3 dB bandwidth at code 63 (MHz) | ac | 150 or more | 740 | 599 | 895 | 693 | met |
-| normal-mode high-pass corner (kHz) | ac | 200 or less | 93.5 | 66.0 | 127.3 | 74.3 | met |
-| wake-up error 1 us after release, 3 sigma (mV) | wake | within 10 | 0.070 | 0.061 | 0.109 | 0.073 | met |
-| output offset at code 63, 3 sigma (mV) | offset | within 30 | 4.00 | 5.25 | 3.67 | 3.64 | met |
-| power-down current at 125 C (uA) | pd | 2 or less | 0.077 | 0.025 | 0.317 | 0.025 | met, sequencer cells not simulated |
-| active power at code 63 (mW) | power | 10 or less at typ | 2.93 | 2.79 | 3.08 | 2.61 | met |
+| gain at code 63, 10 MHz (dB) | ac | not specified | 20.94 | 19.43 | 22.20 | 23.43 | |
+| -3 dB bandwidth at code 63 (MHz) | ac | 150 or more | 740 | 600 | 893 | 691 | met |
+| core bandwidth at code 63, pga_core.toml (MHz) | core | 150 or more | 741 | 601 | 893 | 692 | met |
+| normal-mode high-pass corner (kHz) | ac | 200 or less | 93.5 | 66.1 | 127.4 | 74.4 | met |
+| wake-up error 1 us after release, worse of two releases, 3 sigma (mV) | wake | within 10 | 0.093 | 0.065 | 0.138 | 0.096 | met |
+| output offset at code 63, 3 sigma (mV) | offset | within 30 | 4.24 | 5.78 | 3.81 | 3.79 | met |
+| power-down current at 125 C (uA) | pd | 2 or less | 0.065 | 0.018 | 0.298 | 0.018 | met, sequencer cells not simulated |
+| input pin current in power-down at 125 C (uA) | pd | 0.2 or less (own row) | 1.8e-5 | 1.7e-5 | 1.8e-5 | 1.7e-5 | met |
+| active power at code 63 (mW) | power | 10 or less at typ | 3.10 | | | | met |
 | input noise at 10 MHz (nV/rtHz) | noise | 4 or less (stretch) | 1.82 | 2.41 | 1.41 | 1.49 | met |
-| output at 1 dB compression (Vpp) | p1db | 0.6 or more (stretch) | 0.798 | 0.879 | 0.715 | 0.814 | met |
+| output at 1 dB compression (Vpp) | p1db | 0.6 or more (stretch) | 0.798 | 0.879 | 0.714 | 0.813 | met |
 | function bench gain range (dB) | function | 24 or more | 29.74 | 29.74 | 29.77 | 29.53 | met |
-| collector common-mode settling (ns) | function | 500 or less | 95.8 | 111.8 | 85.8 | 110.0 | met |
-| largest npn13G2 VCE, settled, all codes and power-down (V) | headroom | 1.5 or less | 1.142 | 1.104 | 1.159 | 1.223 | met |
-| largest npn13G2 VCE through wake-up (V) | wake | 1.5 or less (own row) | 1.241 | 1.194 | 1.261 | 1.303 | met |
-| largest npn13G2 VCE, function bench (V) | function | 1.5 or less (own row) | 1.199 | 1.156 | 1.218 | 1.282 | met |
-| largest npn13G2 VCE up to 3 dB compression (V) | p1db | 1.5 or less (own row) | 1.362 | 1.388 | 1.390 | 1.473 | met |
-| common-mode loop phase margin (deg) | stab | 45 or more | 76.4 | 81.8 | 72.3 | 76.3 | met |
-| servo loop phase margin (deg) | stab | 45 or more | 62.2 | 61.5 | 61.6 | 62.6 | met |
-| servo DC loop gain | stab | 10 or more (design target) | 22.4 | 14.7 | 25.4 | 29.2 | |
-| fast-mode high-pass corner (kHz) | ac | 3000 or more (design target) | 5573 | 3031 | 7101 | 6456 | |
+| collector common-mode settling (ns) | function | 500 or less | 83.8 | 80.8 | 83.8 | 105.8 | met |
+| largest npn13G2 VCE, settled, all codes and power-down (V) | headroom | 1.5 or less | 0.951 | 0.893 | 1.093 | 1.030 | met |
+| largest npn13G2 VCE, both wake releases, 20 samples (V) | wake | 1.5 or less (own row) | 1.174 | 1.135 | 1.303 | 1.140 | met |
+| largest npn13G2 VCE, function bench (V) | function | 1.5 or less (own row) | 1.169 | 1.045 | 1.263 | 1.105 | met |
+| largest npn13G2 VCE up to 3 dB compression (V) | p1db | 1.5 or less (own row) | 1.211 | 1.178 | 1.313 | 1.284 | met, 1.297 at ss, 1.9 V, -40 C |
+| largest npn13G2 VCE, 300 mV overdrive burst (V) | overdrive | 1.5 or less (own row) | 1.293 | 1.257 | 1.337 | 1.360 | met, 1.397 at ss, 1.9 V, -40 C |
+| recovery after the overdrive burst, worst of 20 samples (us) | overdrive | 2 or less (own stretch row) | 2.05 | | | | missed, listed in signoff/pending |
+| pair base-collector forward bias, largest in the wake bench (V) | wake | not specified | 0.871 | 0.739 | 0.971 | 0.957 | |
+| common-mode loop phase margin (deg) | stab | 45 or more | 77.2 | 80.5 | 71.0 | 77.2 | met |
+| servo loop phase margin (deg) | stab | 45 or more | 62.1 | 61.4 | 61.6 | 62.6 | met |
+| servo DC loop gain | stab | 10 or more (design target) | 22.4 | 14.8 | 25.4 | 29.2 | |
+| fast-mode high-pass corner (kHz) | ac | 3000 or more (design target) | 5576 | 3031 | 7105 | 6462 | |
 | model gain error (dB) | model | 0.5 or less at typ | | | | | not built |
 | logic bench, reset test, flow | logic, flow | | | | | | not built |
 
-The model, the logic bench and reset test, the flow, the drawn core and the planted faults are not
-built yet. They stand in signoff/pending with their reasons, which CI prints after every run.
+The model, the logic bench and reset test, the flow, the sequencer's clock gate and the planted
+circuit and logic faults that go with them are not built yet. They stand in signoff/pending with
+their reasons, which CI prints after every run.
+
+At each release the DAC's current arrives before the pass device lifts vtop, so the collectors
+sag and the pair's base-collector junction is forward-biased by up to 0.97 V for about 30 ns
+(the base-collector row of the table). No row is missed because of it, and it is left as it is.
 
 doc/wake_typ.png shows the function bench at typ: both releases, the collector common mode and the
 differential output. It is made by scripts/plot_wake.py from that bench's record.
+
+## Drawn core
+
+pga_core (pga_gain and pga_buf) is drawn by layout/pga_core.py from the kit's PCells and measures
+291.6 um by 31.2 um (9096 um2). The sixteen pair instances sit in two rows, ABBAABBA over
+BAABBAAB, with a dummy at each end and one substrate guard ring. The load segments are
+cross-coupled beside the pair with dummies, and the collector wires of the two sides are mirror
+images. The followers and their sinks are mirrored about the same axis with interdigitated sink
+units, the error amplifier's pair and mirror are ABBA, and the follower-feed regulator, the
+Miller capacitor and the pass device sit at the avdd end, away from the pair. The core passes
+DRC, LVS and extraction in `signoff run signoff/pga_core.toml`, whose planted fault (a pair
+instance drawn on the wrong side) fails LVS.
+
+| net | extracted wiring capacitance (fF) |
+| --- | --- |
+| cp, cn | 18.3, 18.3 |
+| outp, outn | 21.4, 21.9 |
+| vtop | 56.0 |
+| feed | 49.7 |
+| tail | 18.3 |
+
+The capacitances are the sums of the coupling capacitors on each net in the extracted netlist of
+`signoff run signoff/pga_core.toml` (build/signoff/pga_core/netlists/pga_core.spice) of this
+revision. Most of vtop's is the pass device's own drain straps against its source and gate.
+doc/pga_core_layout.png is made from the GDS by scripts/plot_layout.py.
 
 ## Sign-off
 
@@ -115,8 +153,10 @@ $PDK_ROOT, two commands do all the set-up and work.
 | `make montecarlo` | the offset bench with 300 samples at every corner and the wake bench with 100 at slow_cold and fast_cold, outside CI (doc/verification.rst) |
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`, then prints signoff/pending.
-On a clean clone with 8 cores the spec check of `signoff run` took 668 s and the whole of `.ci/run`
-about 16 minutes (2026-12-20); the verdict was SIGNOFF OPEN, with only the pending rows failing.
+On a clean clone with 8 cores, and three other simulations running beside it, the whole of
+`.ci/run` took 35 minutes on 2026-12-20, of which the spec check of pga.toml took 1960 s and
+pga_core.toml about half a minute. A run without other load has not been timed. The verdict was
+SIGNOFF OPEN for pga, with only the pending rows failing, and SIGNOFF PASS for pga_core.
 
 ## Layout of the repository
 
