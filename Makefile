@@ -3,7 +3,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 PDK_ROOT ?= /opt/pdk
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all setup netlist rtl layout function test signoff check clean
+.PHONY: all setup netlist rtl layout function test signoff check crossings montecarlo clean
 
 all: setup netlist rtl layout
 
@@ -53,6 +53,26 @@ signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: signoff test
+
+# long runs outside CI, at most three ngspice runs at a time
+JOBS ?= 3
+CROSSINGS ?= ss_high_cold ff_low_hot ff_wcs ss_bcs
+MISMATCH_BENCHES := offset wake overdrive
+BENCHES := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(bench["name"] for bench in tomllib.load(open("signoff/pga.toml", "rb"))["bench"]))')
+PLAIN_BENCHES := $(filter-out $(MISMATCH_BENCHES),$(BENCHES))
+
+crossings: all
+	status=0; for corner in $(CROSSINGS); do \
+	  signoff sim sweeps/crossings.toml $(PLAIN_BENCHES) --corner $$corner --samples 0 -j $(JOBS) --out build/crossings/$$corner/plain || status=1; \
+	  signoff sim sweeps/crossings.toml $(MISMATCH_BENCHES) --corner $$corner --samples 5 -j $(JOBS) --out build/crossings/$$corner/mismatch || status=1; \
+	done; cat build/crossings/*/*/spec/table.md; exit $$status
+
+montecarlo: all
+	status=0; for corner in typ slow_hot fast_cold slow_cold; do \
+	  signoff sim signoff/pga.toml offset --corner $$corner --samples 300 -j $(JOBS) --out build/montecarlo/offset/$$corner || status=1; \
+	done; for corner in slow_cold fast_cold; do \
+	  signoff sim signoff/pga.toml wake --corner $$corner --samples 100 -j $(JOBS) --out build/montecarlo/wake/$$corner || status=1; \
+	done; cat build/montecarlo/*/*/spec/table.md; exit $$status
 
 clean:
 	rm -rf build

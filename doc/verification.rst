@@ -1,0 +1,468 @@
+Verification outside CI
+=======================
+
+CI holds the macro to the specification at the four locked corners (typ, slow_hot, fast_cold and
+slow_cold), each moving the MOS, the passives and the npn13G2 together, with 30 offset and 20
+wake mismatch samples. Two make targets run what CI cannot afford: the other crossings of the
+specification's ranges, and mismatch runs long enough to trust a 3-sigma figure. Both run the
+signoff benches through ``signoff sim`` and print its verdicts, and neither runs in CI. Every
+figure below comes from transistor-level netlists, and each run says which blocks were extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 32
+
+   * - Target
+     - Runs
+     - Prints
+   * - ``make crossings``
+     - every bench of signoff/pga.toml once at each crossing below, the benches of rows with
+       mismatch samples (offset, wake, overdrive) with 5 samples, the others without
+     - signoff's table of each row's limit, worst value, place and verdict
+   * - ``make montecarlo``
+     - offset with 300 samples at the four locked corners, wake with 100 samples at slow_cold
+       and fast_cold
+     - signoff's table of each row, and its spread of every figure, the steering fraction among
+       them
+
+Both targets keep three ngspice runs going at a time (``JOBS=3``). Each crossing is two ``signoff
+sim`` runs, one of the benches without mismatch and one of offset, wake and overdrive with 5
+samples, and each corner of the long runs is one. Runs and their tables stay under
+build/crossings and build/montecarlo.
+
+Crossings
+---------
+
+sweeps/crossings.toml includes signoff/pga.toml and adds only the corners below. Every locked row
+and every row of the project's own is therefore judged at a crossing with its own limit, and the
+configuration stays outside signoff/ so that CI does not run it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - res, cap, hbt
+     - avdd (V)
+     - dvdd (V)
+     - Temperature (C)
+   * - ss_high_cold
+     - ss
+     - wcs
+     - 1.9
+     - 1.08
+     - -40
+   * - ff_low_hot
+     - ff
+     - bcs
+     - 1.7
+     - 1.32
+     - 125
+   * - ff_wcs
+     - ff
+     - wcs
+     - 1.9
+     - 1.08
+     - -40
+   * - ss_bcs
+     - ss
+     - bcs
+     - 1.7
+     - 1.08
+     - 125
+
+At ss_high_cold dvdd is at its bottom against avdd at its top, which gives the level shifters the
+weakest pull-down against the strongest latch. At ff_low_hot dvdd is at its top, because leakage
+in power-down is what a fast and hot corner threatens.
+
+The supply and temperature of the two corners that set the passives against the MOS were chosen
+from one run of the ac, stab and headroom benches at both ends of temperature and avdd
+(``signoff sim sweeps/crossings.toml ac stab headroom --corner ff_wcs,ss_bcs --at temp=-40,125
+--at vdd=1.7,1.9 --samples 0 -j 3``, 2026-12-20, circuit 6840ae2). The chosen case of each is
+marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - avdd (V)
+     - Follower VCE (V)
+     - Pass VDS (V)
+     - Fast corner (kHz)
+     - Servo loop gain
+     - Servo margin (deg)
+     - CM margin (deg)
+   * - ff_wcs
+     - -40
+     - 1.7
+     - 1.234
+     - 0.206
+     - 6840
+     - 31.7
+     - 61.0
+     - 73.9
+   * - ff_wcs (chosen)
+     - -40
+     - 1.9
+     - 1.239
+     - 0.218
+     - 6941
+     - 34.4
+     - 58.6
+     - 71.4
+   * - ff_wcs
+     - 125
+     - 1.7
+     - 1.123
+     - 0.188
+     - 3724
+     - 16.7
+     - 65.2
+     - 80.3
+   * - ff_wcs
+     - 125
+     - 1.9
+     - 1.128
+     - 0.196
+     - 3788
+     - 19.8
+     - 63.1
+     - 78.5
+   * - ss_bcs
+     - -40
+     - 1.7
+     - 1.147
+     - 0.171
+     - 6749
+     - 22.7
+     - 61.2
+     - 75.7
+   * - ss_bcs
+     - -40
+     - 1.9
+     - 1.151
+     - 0.180
+     - 6801
+     - 23.6
+     - 59.5
+     - 74.5
+   * - ss_bcs (chosen)
+     - 125
+     - 1.7
+     - 1.013
+     - 0.164
+     - 3108
+     - 12.4
+     - 58.8
+     - 81.1
+   * - ss_bcs
+     - 125
+     - 1.9
+     - 1.017
+     - 0.171
+     - 3058
+     - 13.3
+     - 56.5
+     - 80.1
+
+With wcs passives the load drop and VBE are largest, so the followers see their highest VCE at
+-40 C and 1.9 V, and both loops have their least phase margin there. The slower fast-mode
+acquisition at 125 C is covered more harshly by slow_hot, whose fast corner is 3.03 MHz. With bcs
+passives the pass device keeps its least VDS at 125 C and 1.7 V, and the servo has its lowest
+loop gain and fast corner there. At 1.9 V the servo margin would be 2 degrees lower, but the pass
+device's headroom is the scarcer figure.
+
+
+Results at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every row of the macro's configuration is met at every crossing. The run is ``make crossings`` of
+2026-12-20 on main 66010d3, whose cells, schematics and core layout are those of 181e5d6, with
+pga_core extracted (capacitance only) and the other blocks as schematics. It took 7020 s of CPU
+and 48 minutes with three runs. Offset and wake_settling are given as the mean minus and plus
+3 sigma of 5 samples, and vce_wake and overdrive_recovery as the worst of those samples. The
+pd rows run at 125 C and the two high-supply rows at 1.9 V, whatever the crossing's own
+temperature and supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_high_cold
+     - ff_low_hot
+     - ff_wcs
+     - ss_bcs
+   * - gain_range (dB)
+     - 24 or more
+     - 29.40
+     - 29.81
+     - 29.38
+     - 29.82
+   * - bandwidth (MHz)
+     - 150 or more
+     - 708
+     - 739
+     - 717
+     - 725
+   * - hp_corner (kHz)
+     - 200 or less
+     - 78.2
+     - 115
+     - 81.5
+     - 109
+   * - pd_current (uA)
+     - 2 or less
+     - 0.019
+     - 0.295
+     - 0.260
+     - 0.018
+   * - pd_input_current (uA)
+     - 0.2 or less
+     - 2.1e-05
+     - 1.4e-05
+     - 1.1e-05
+     - 1.9e-05
+   * - active_power (mW)
+     - 10 or less
+     - 3.18
+     - 3.03
+     - 3.25
+     - 2.96
+   * - offset (mV)
+     - -30 to 30
+     - -2.48, 2.43
+     - -5.06, 4.58
+     - -2.47, 2.40
+     - -5.31, 4.83
+   * - wake_settling (mV)
+     - -10 to 10
+     - -0.083, 0.122
+     - -0.048, 0.076
+     - -0.114, 0.164
+     - -0.042, 0.065
+   * - function_typ (dB)
+     - 24 or more
+     - 29.54
+     - 29.87
+     - 29.52
+     - 29.88
+   * - function (dB)
+     - 24 or more
+     - 29.54
+     - 29.87
+     - 29.52
+     - 29.88
+   * - cm_startup (ns)
+     - 500 or less
+     - 102
+     - 61.8
+     - 93.8
+     - 75.8
+   * - vce_limit (V)
+     - 1.5 or less
+     - 1.026
+     - 0.842
+     - 1.029
+     - 0.837
+   * - vce_wake (V)
+     - 1.5 or less
+     - 1.254
+     - 1.254
+     - 1.264
+     - 1.126
+   * - vce_function (V)
+     - 1.5 or less
+     - 1.230
+     - 1.039
+     - 1.262
+     - 1.029
+   * - vce_p1db (V)
+     - 1.5 or less
+     - 1.297
+     - 1.086
+     - 1.308
+     - 1.074
+   * - vce_p1db_high_supply (V)
+     - 1.5 or less
+     - 1.297
+     - 1.125
+     - 1.308
+     - 1.126
+   * - vce_overdrive (V)
+     - 1.5 or less
+     - 1.397
+     - 1.157
+     - 1.410
+     - 1.143
+   * - vce_overdrive_high_supply (V)
+     - 1.5 or less
+     - 1.397
+     - 1.161
+     - 1.410
+     - 1.146
+   * - cm_loop_stability (deg)
+     - 45 or more
+     - 80.2
+     - 73.7
+     - 78.2
+     - 76.2
+   * - servo_stability (deg)
+     - 45 or more
+     - 59.8
+     - 64.1
+     - 58.6
+     - 58.6
+   * - noise (nV/rtHz), stretch
+     - 4 or less
+     - 1.485
+     - 2.37
+     - 1.469
+     - 2.41
+   * - p1db (Vpp), stretch
+     - 0.6 or more
+     - 0.862
+     - 0.734
+     - 0.889
+     - 0.711
+   * - overdrive_recovery (us), stretch
+     - 2 or less
+     - 1.436
+     - 1.131
+     - 1.452
+     - 0.682
+
+The pass device keeps 0.160 V at ff_low_hot and 0.161 V at ss_bcs, and 0.215 V or more at the
+other two (headroom bench, worst code).
+
+One figure that no row judges deserves attention. The wake bench prints the largest forward bias
+of the pair's base-collector junctions, and it reaches 0.96 V at ss_high_cold and ff_wcs, 0.75 V
+at ff_low_hot and 0.66 V at ss_bcs, in both releases of every sample. At ss_high_cold the tail
+turns on while the collectors still sit near their power-down level (vtop at 0.77 V), so from
+about 27 ns after pd falls the pair saturates (VCE about 0.01 V) for about 40 ns, until the
+common-mode loop has raised vtop. The base-collector junctions then conduct from the input source.
+The wake error 1 us later is unaffected, but the section "Operating point" of the architecture
+document holds the collector no more than 0.2 V below its base. The tail should be released only
+after the common-mode loop has lifted vtop, for example by releasing nb_dac later than the pass
+gate, and a row on that figure would then hold it.
+
+Superseded runs
+~~~~~~~~~~~~~~~
+
+The earlier runs of ``make crossings`` found the failures below, which the later circuit no longer
+shows. All ran on 2026-12-20 with the cells as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 24 50
+
+   * - Commit
+     - Crossing
+     - Row and value
+     - Cause and outcome
+   * - 6840ae2
+     - ff_wcs
+     - vce_p1db, 1.518 V, missed
+     - At 47 mV differential peak input, compressed by 2.0 dB and so inside the row's 3 dB
+       range, the pair steers nearly the whole tail into one load. The follower on that side
+       then sees the load's full drop (0.646 V with wcs rppd) plus a VBE of 0.871 V (wcs
+       npn13G2 at -40 C), because its collector sat on vtop and its ff sink stayed in saturation
+       at 0.17 V. Mended by feeding the follower collectors from a node held 0.2 V below vtop
+       (d0029ce): 1.308 V.
+   * - 6840ae2
+     - all four
+     - function, cm_startup, vce_function, wake_settling and vce_wake, not measured
+     - Both decks still probed ``xdut.xamp.vtop`` after pga began to join vtop and vload at its
+       own level, so ngspice stopped with "no such vector vce_followp" and every run was void.
+       Mended by the probes at the follower feed (d0029ce).
+   * - d0029ce
+     - ff_low_hot
+     - wake_settling and vce_wake, not measured (1 of 5 runs void)
+     - The power-down operating point of sample 1 did not converge. In power-down vtop, the
+       loads, the collectors and the outputs have no DC path but junction and channel leakage,
+       and at ff and 125 C the pass device's leakage parks them near avdd (vtop at 1.676 V in
+       the other four samples). With a 1 Tohm shunt on every node the same sample converged to
+       that state. Not seen on 181e5d6, where all five samples start from vtop at 1.675 to
+       1.678 V, but nothing was changed for it.
+   * - d0029ce
+     - ss_bcs
+     - vce_limit, not measured
+     - The headroom bench's DC sweep failed to step from code 27 to code 28, where three gain
+       bits switch at once. An operating point at code 28 alone converged at once (cp 1.231 V,
+       vtop 1.375 V, feed 1.209 V). Not seen since the headroom sweep was rewritten (2a94126).
+
+The two convergence failures can return with another draw or another layout. The power-down state
+would be better defined by a high-impedance keeper on vtop in power-down, at a level that a
+release cannot turn into more than 1.5 V across the pair, and the headroom bench would be more
+robust with one operating point per code in place of a continued sweep.
+
+Long mismatch runs
+------------------
+
+Each corner is one ``signoff sim`` run with fixed seeds. The 3 sigma and the mean come from the two
+bounds that signoff judges (mean minus and plus 3 sigma), and the worst sample and the steering
+fraction from its spread of the samples. A steering fraction of 1 is the servo's whole range.
+
+The runs are those that ``make montecarlo`` issues, on 2026-12-20 and main 66010d3, with pga_core
+extracted. The cells, schematics and core layout have not changed since. The wake run at slow_cold
+still read the mode with the earlier check, which looked only for its first arrival at the normal
+level. The offset runs
+and the wake run at slow_cold kept three runs going at a time. The wake run at fast_cold, the same
+``signoff sim signoff/pga.toml wake --corner fast_cold --samples 100`` on main ce48b70, kept five
+and took 20 minutes. Offset and wake are given as the mean minus and plus 3 sigma, and the worst
+sample and steering fraction as the range of the samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - 3 sigma bounds (mV)
+     - Samples, lowest to highest (mV)
+     - Steering fraction
+     - Largest npn13G2 VCE (V)
+   * - offset, 300 samples
+     - typ
+     - -3.99, 3.87
+     - -3.72 to 2.79
+     - -0.42 to 0.43
+     -
+   * - offset, 300 samples
+     - slow_hot
+     - -5.09, 4.97
+     - -4.74 to 3.94
+     - -0.42 to 0.42
+     -
+   * - offset, 300 samples
+     - fast_cold
+     - not measured
+     - 299 of 300 runs
+     -
+     -
+   * - offset, 300 samples
+     - slow_cold
+     - -3.65, 3.53
+     - -3.39 to 2.54
+     - -0.41 to 0.43
+     -
+   * - wake, 100 samples
+     - slow_cold
+     - -0.076, 0.085
+     - -0.066 to 0.099
+     - -0.33 to 0.42
+     - 1.147
+   * - wake, 100 samples
+     - fast_cold
+     - -0.107, 0.119
+     - -0.090 to 0.139
+     - -0.32 to 0.41
+     - 1.311
+
+Every sample met its row, and the servo never steered more than 43% of its range. At fast_cold one
+offset sample (sample 245) has no operating point: gmin and source stepping and the transient
+operating point all failed, after the npn13G2 model reported a NaN in its self-heating
+temperature limit and the reference node went to NaN. signoff counts such a run as a failure, so
+the offset row at fast_cold is not measured in this run, and the case stands in signoff/pending.
+Its cause is not found. In every wake sample the servo's mode reached its normal level 641 to
+643 ns after each release and stayed there.
