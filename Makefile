@@ -58,8 +58,8 @@ check: signoff test
 JOBS ?= 3
 CROSSINGS ?= ss_high_cold ff_low_hot ff_wcs ss_bcs
 MISMATCH_BENCHES := offset wake overdrive
-BENCHES := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(bench["name"] for bench in tomllib.load(open("signoff/pga.toml", "rb"))["bench"]))')
-PLAIN_BENCHES := $(filter-out $(MISMATCH_BENCHES),$(BENCHES))
+BENCHES = $(shell $(PYTHON) -c 'import tomllib; print(" ".join(bench["name"] for bench in tomllib.load(open("signoff/pga.toml", "rb"))["bench"]))')
+PLAIN_BENCHES = $(filter-out $(MISMATCH_BENCHES),$(BENCHES))
 
 crossings: all
 	status=0; for corner in $(CROSSINGS); do \
