@@ -167,6 +167,10 @@ Probes of the feed node lost on the extracted core
 Benches and measurement
 -----------------------
 
+Crossings ran every bench with mismatch samples
+   ``signoff sim --samples 5`` on all benches ran ac, stab and function with samples too. Each
+   crossing is now two runs, the benches of mismatch rows with 5 samples and the others without.
+
 Core bench broke when the core's ports changed
    The first core bench rebuilt pga_amp from its leaves, so it still wired pdh where the feed
    port had taken its place, and its operating point failed at every corner. It now

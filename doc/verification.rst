@@ -404,14 +404,13 @@ Each corner is one ``signoff sim`` run with fixed seeds. The 3 sigma and the mea
 bounds that signoff judges (mean minus and plus 3 sigma), and the worst sample and the steering
 fraction from its spread of the samples. A steering fraction of 1 is the servo's whole range.
 
-The runs are those that ``make montecarlo`` issues, on 2026-12-20 and main 66010d3, with pga_core
-extracted. The cells, schematics and core layout have not changed since. The wake run at slow_cold
-still read the mode with the earlier check, which looked only for its first arrival at the normal
-level. The offset runs
-and the wake run at slow_cold kept three runs going at a time. The wake run at fast_cold, the same
-``signoff sim signoff/pga.toml wake --corner fast_cold --samples 100`` on main ce48b70, kept five
-and took 20 minutes. Offset and wake are given as the mean minus and plus 3 sigma, and the worst
-sample and steering fraction as the range of the samples.
+The runs are those that ``make montecarlo`` issues, on 2026-12-21 and main 4229833, with pga_core
+extracted. The cells, schematics and core layout have not changed since. With three runs at a
+time, beside a CI run for part of it, the whole target took 98 minutes and 17150 s of CPU, of
+which the wake runs took 70 minutes (58 to 65 s a run), twice the 45 minutes meant for it. The
+wake run at fast_cold was also repeated alone with five runs at a time on main ce48b70 (20
+minutes), with the same figures. Offset and wake are given as the mean minus and plus 3 sigma,
+and the worst sample and steering fraction as the range of the samples.
 
 .. list-table::
    :header-rows: 1
@@ -464,5 +463,8 @@ offset sample (sample 245) has no operating point: gmin and source stepping and 
 operating point all failed, after the npn13G2 model reported a NaN in its self-heating
 temperature limit and the reference node went to NaN. signoff counts such a run as a failure, so
 the offset row at fast_cold is not measured in this run, and the case stands in signoff/pending.
-Its cause is not found. In every wake sample the servo's mode reached its normal level 641 to
+With a 1 Tohm shunt on every node the same sample converged to an ordinary point
+(0.53 mV), and the other 299 samples lie from -3.40 to 2.65 mV, so the failure is one of
+convergence, not of the circuit's state. A start that converges for every draw (a .nodeset on
+vtop, the collectors, the tail and the outputs) is the proposed mend. In every wake sample the servo's mode reached its normal level 641 to
 643 ns after each release and stayed there.
