@@ -98,9 +98,9 @@ follow the process corner.
 
 The model, the logic bench and reset test, the flow, the sequencer's clock gate and the planted
 circuit and logic faults that go with them are not built yet. They stand in signoff/pending with
-their reasons, which CI prints after every run, beside the overdrive recovery miss and one
-offset sample of the 300-sample run at fast_cold that has no operating point
-(doc/verification.rst).
+their reasons, which CI prints after every run, beside the overdrive recovery miss, one
+offset sample of the 300-sample run at fast_cold that has no operating point, and the run time
+of make montecarlo (doc/verification.rst).
 
 At each release the DAC's current arrives before the pass device lifts vtop, so the collectors
 sag and the pair's base-collector junction is forward-biased by up to 0.97 V for about 30 ns
