@@ -57,7 +57,7 @@ servo.
 
 ## Results
 
-The figures below come from that clean-clone run of `.ci/run` (see Use) on this revision
+The figures below come from the clean-clone run of `.ci/run` described under Use
 (`signoff run signoff/pga.toml` and `signoff run signoff/pga_core.toml`). Every bench of the macro
 simulates pga_core as extracted from its drawn layout (capacitance only), with the other blocks as
 transistor-level schematics; the core bandwidth row is the core's own configuration. Offset,
@@ -155,10 +155,12 @@ $PDK_ROOT, two commands do all the set-up and work.
 | `make montecarlo` | the offset bench with 300 samples at every corner and the wake bench with 100 at slow_cold and fast_cold, outside CI (doc/verification.rst) |
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`, then prints signoff/pending.
-On a clean clone with 8 cores, and three other simulations running beside it, the whole of
-`.ci/run` took 35 minutes on 2026-12-20, of which the spec check of pga.toml took 1960 s and
-pga_core.toml about half a minute. A run without other load has not been timed. The verdict was
-SIGNOFF OPEN for pga, with only the pending rows failing, and SIGNOFF PASS for pga_core.
+On a clean clone with 8 cores and an empty HOME, the whole of `.ci/run` took 27.4 minutes on
+2026-12-21, of which the spec check of pga.toml took 1500 s, its planted fault 123 s and
+pga_core.toml about half a minute. The headroom and p1db benches at the slow corners are the last
+to finish. The verdict was SIGNOFF OPEN for pga, with only the pending rows failing, and SIGNOFF
+PASS for pga_core. The results below are the figures of that run, which equal those of the two
+runs before it on the same circuit.
 
 ## Layout of the repository
 
