@@ -159,7 +159,7 @@ On a clean clone with 8 cores and an empty HOME, the whole of `.ci/run` took 27.
 2026-12-21, of which the spec check of pga.toml took 1500 s, its planted fault 123 s and
 pga_core.toml about half a minute. The headroom and p1db benches at the slow corners are the last
 to finish. The verdict was SIGNOFF OPEN for pga, with only the pending rows failing, and SIGNOFF
-PASS for pga_core. The results below are the figures of that run, which equal those of the two
+PASS for pga_core. The Results section gives the figures of that run, which equal those of the two
 runs before it on the same circuit.
 
 ## Layout of the repository
