@@ -5,7 +5,7 @@ import sys
 from measure.sweep import extreme
 from measure.waveform import (MeasureError, column, mean_between, read_table,
                               settle_time, sine_amplitude, report)
-from measure.wake import MODE_DEADLINE, STEER_LIMIT, mode_signal, mode_time, release_windows
+from measure.wake import MODE_DEADLINE, STEER_LIMIT, mode_time, release_windows
 
 TONE = 10e6
 CM_BAND = 0.02
@@ -20,7 +20,7 @@ def function_figures(table, codes):
     if len(windows) != len(codes):
         raise MeasureError(f"{len(windows)} releases in the record for {len(codes)} codes")
     vin, vdiff, vcm = column(table, "vin"), column(table, "vdiff"), column(table, "vcm")
-    (mode, rising), supply, steer = mode_signal(table), column(table, "avdd"), column(table, "steer")
+    mode, supply, steer = column(table, "normal"), column(table, "avdd"), column(table, "steer")
     figures = {}
     healthy = True
     gains = {}
@@ -34,7 +34,7 @@ def function_figures(table, codes):
         gains[code] = gain
         settle = settle_time(times, vcm, release, end, CM_BAND)
         settles.append(settle)
-        switched = mode_time(times, mode, supply, release, end, rising)
+        switched = mode_time(times, mode, supply, release, end)
         final_steer = mean_between(times, steer, end - TAIL, end)
         ok = switched is not None and switched <= MODE_DEADLINE and abs(final_steer) < STEER_LIMIT
         healthy = healthy and ok

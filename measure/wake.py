@@ -26,19 +26,8 @@ def release_windows(times, pd):
     return windows
 
 
-def mode_signal(table):
-    """The mode node and whether it rises into normal mode.
-
-    normal is the servo's own inverter of its fast input, high in normal mode; fsh is the fast
-    level shifter's output, low in normal mode.
-    """
-    if "normal" in table:
-        return table["normal"], True
-    return column(table, "fsh"), False
-
-
-def mode_time(times, mode, supply, start, stop, rising=False):
-    """Time after start from which the mode node stays at its normal level until stop, else None.
+def mode_time(times, mode, supply, start, stop):
+    """Time after start from which the servo's mode node (high in normal mode) stays high until stop, else None.
 
     A mode that reaches normal early and leaves it again, as an inverted mode sense does, gives None.
     """
@@ -46,8 +35,7 @@ def mode_time(times, mode, supply, start, stop, rising=False):
     for t, v, s in zip(times, mode, supply):
         if t < start or t > stop:
             continue
-        normal = v >= (1 - MODE_LOW_SHARE) * s if rising else v <= MODE_LOW_SHARE * s
-        if not normal:
+        if v < (1 - MODE_LOW_SHARE) * s:
             since = None
         elif since is None:
             since = t
@@ -67,7 +55,7 @@ def wake_figures(table, releases=None):
     if stop - SETTLED_WINDOW < starts[-1] + WAKE_TIME:
         raise MeasureError("the record ends before its settled window")
     settled = mean_between(times, vdiff, stop - SETTLED_WINDOW, stop)
-    mode, rising = mode_signal(table)
+    mode = column(table, "normal")
     supply = column(table, "avdd")
     steer = mean_between(times, column(table, "steer"), stop - SETTLED_WINDOW, stop)
     healthy = abs(steer) < STEER_LIMIT
@@ -75,7 +63,7 @@ def wake_figures(table, releases=None):
     errors = []
     for index, (release, end) in enumerate(windows, start=1):
         error = value_at(times, vdiff, release + WAKE_TIME) - settled
-        switched = mode_time(times, mode, supply, release, end, rising)
+        switched = mode_time(times, mode, supply, release, end)
         healthy = healthy and switched is not None and switched <= MODE_DEADLINE
         errors.append(error)
         figures[f"error{index}_mv"] = 1e3 * error

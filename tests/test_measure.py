@@ -84,8 +84,8 @@ def wake_record(tmp_path, error, mode_fall=650e-9, steer=0.3, release=100e-9):
     # an exponential tail that leaves exactly error at 1 us after release
     tau = 150e-9
     vdiff = [settled + error * math.exp(-(t - release - 1e-6) / tau) if t > release else 0.0 for t in times]
-    fsh = [1.8 if t < release + mode_fall else 0.0 for t in times]
-    columns = {"time": times, "pd": pd, "vdiff": vdiff, "fsh": fsh, "avdd": [1.8] * len(times),
+    normal = [0.0 if t < release + mode_fall else 1.8 for t in times]
+    columns = {"time": times, "pd": pd, "vdiff": vdiff, "normal": normal, "avdd": [1.8] * len(times),
                "steer": [steer] * len(times), "vce_pair": [1.1] * len(times),
                "vce_follower": [1.2 if t < 2e-6 else 1.45 for t in times]}
     return write_table(tmp_path / "wake.dat", columns)
@@ -185,7 +185,7 @@ def test_wake_refuses_a_record_without_release(tmp_path):
 def function_record(tmp_path, gains_db, settle=(120e-9, 180e-9), mode_fall=650e-9):
     times = grid(6e-6, 1e-9)
     releases = [0.1e-6, 3.1e-6]
-    columns = {name: [] for name in ("time", "pd", "vin", "vdiff", "vcm", "fsh", "avdd", "steer", "vce_pair")}
+    columns = {name: [] for name in ("time", "pd", "vin", "vdiff", "vcm", "normal", "avdd", "steer", "vce_pair")}
     for t in times:
         index = 0 if t < 3.0e-6 else 1
         release = releases[index]
@@ -196,7 +196,7 @@ def function_record(tmp_path, gains_db, settle=(120e-9, 180e-9), mode_fall=650e-
         columns["vin"].append(tone)
         columns["vdiff"].append(tone * 10 ** (gains_db[index] / 20) if active else 0.0)
         columns["vcm"].append(1.28 if active and t - release > settle[index] else 0.6)
-        columns["fsh"].append(0.0 if active and t - release > mode_fall else 1.8)
+        columns["normal"].append(1.8 if active and t - release > mode_fall else 0.0)
         columns["avdd"].append(1.8)
         columns["steer"].append(0.2)
         columns["vce_pair"].append(1.3 if index else 1.2)
@@ -229,17 +229,15 @@ def test_function_fails_when_fast_mode_never_ends(tmp_path):
     assert figures["gain_range_db"] == function.FAILED_RANGE_DB
 
 
-def test_function_reads_the_servo_mode_node_rising(tmp_path):
+def test_function_fails_when_the_mode_never_reaches_normal(tmp_path):
     table = read_table(function_record(tmp_path, (21.0, -8.0)))
-    table["normal"] = [1.8 - v for v in table.pop("fsh")]
-    assert function.function_figures(table, [63, 0])["gain_range_db"] == pytest.approx(29.0, abs=0.02)
     table["normal"] = [0.0] * len(table["time"])
     assert function.function_figures(table, [63, 0])["gain_range_db"] == function.FAILED_RANGE_DB
 
 
 def test_function_fails_when_the_mode_sense_is_inverted(tmp_path):
     table = read_table(function_record(tmp_path, (21.0, -8.0)))
-    table["normal"] = table.pop("fsh")
+    table["normal"] = [1.8 - v for v in table["normal"]]
     assert function.function_figures(table, [63, 0])["gain_range_db"] == function.FAILED_RANGE_DB
 
 
