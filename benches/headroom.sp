@@ -18,8 +18,7 @@ Rg3 g3s g3 100
 Rg4 g4s g4 100
 Rg5 g5s g5 100
 
-* code 64 is power-down, whose bits all read 0, so that one sweep covers both
-* a sweep of power-down at every code would restart gmin stepping on the floating collectors each time
+* code 64 is power-down, whose bits all read 0, so that one sweep covers both with one power-down point
 Bpdshare pdshare 0 v = u(v(code) - 63.5)
 Bpd pds 0 v = {vdig} * v(pdshare)
 Rpd pds pd 100
