@@ -167,6 +167,11 @@ Probes of the feed node lost on the extracted core
 Benches and measurement
 -----------------------
 
+Long mismatch runs over their time
+   make montecarlo took 98 minutes with three runs at a time, against 45, because a wake run
+   grew to about 60 s on a loaded machine once it had two releases over 16 us and the extracted
+   core. It is not mended and stands in signoff/pending.
+
 Crossings ran every bench with mismatch samples
    ``signoff sim --samples 5`` on all benches ran ac, stab and function with samples too. Each
    crossing is now two runs, the benches of mismatch rows with 5 samples and the others without.
