@@ -24,9 +24,18 @@ build/pga.spice: xschem/pga.sch xschem/pga_amp.sch $(wildcard xschem/*.sym) xsch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build -N pga.spice xschem/pga.sch
 	grep -q '^.subckt pga_amp ' $@ && grep -q '^.subckt pga ' $@
 
-build/pga_seq.vvp: logic/pga_seq.sv
+STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+# run-time copy of the kit's gate cell model alone, because Icarus can't parse the whole library
+build/sim/sg13g2_lgcp_1.v: $(STDCELL_VERILOG)/sg13g2_stdcell.v
+	mkdir -p build/sim
+	{ echo '`timescale 1ns/10ps'; sed -n '/^module sg13g2_lgcp_1 /,/^endmodule/p' $<; } > $@
+	grep -q '^endmodule' $@
+
+# -gspecify ties the cell's delayed timing-check nets to its pins
+build/pga_seq.vvp: logic/pga_seq_cosim.sv logic/pga_seq.sv build/sim/sg13g2_lgcp_1.v
 	mkdir -p build
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -gspecify -o $@ $^ $(STDCELL_VERILOG)/sg13g2_udp.v
 
 build/pga_seq.spice: logic/pga_seq_cosim.spice
 	mkdir -p build
