@@ -217,6 +217,14 @@ Sequencer counted 16 edges instead of 32
    in_high, so every clock edge passed through x, which Verilog reads as a second posedge.
    in_low and in_high are now equal.
 
+First release without fast mode after the clock gate went in
+   With the counter clocked through sg13g2_lgcp_1, power-down sets fast only through the flops'
+   asynchronous set. d_cosim hands Icarus the starting level of pd before the flops wait for an
+   edge, so fast stayed unknown, read as 0, and the function bench's first release at typ ran
+   wholly in normal mode (mode_c63_ns of 0.001). The check passed it, because it only bounded
+   the end of fast mode. A simulation wrapper now passes pd to the sequencer 1 ps late, and the
+   wake and function benches require fast mode to last at least 500 ns after each release.
+
 Servo pinned after switch-back in the function bench
    The 10 MHz tone was applied from the start, so the servo in fast mode tracked part of it and
    its filter capacitors kept an instantaneous sample of the tone when fast mode ended. The

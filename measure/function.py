@@ -5,7 +5,7 @@ import sys
 from measure.sweep import extreme
 from measure.waveform import (MeasureError, column, mean_between, read_table,
                               settle_time, sine_amplitude, report)
-from measure.wake import MODE_DEADLINE, STEER_LIMIT, mode_time, release_windows
+from measure.wake import MODE_DEADLINE, MODE_EARLIEST, STEER_LIMIT, mode_time, release_windows
 
 TONE = 10e6
 CM_BAND = 0.02
@@ -36,7 +36,8 @@ def function_figures(table, codes):
         settles.append(settle)
         switched = mode_time(times, mode, supply, release, end)
         final_steer = mean_between(times, steer, end - TAIL, end)
-        ok = switched is not None and switched <= MODE_DEADLINE and abs(final_steer) < STEER_LIMIT
+        ok = (switched is not None and MODE_EARLIEST <= switched <= MODE_DEADLINE
+              and abs(final_steer) < STEER_LIMIT)
         healthy = healthy and ok
         figures[f"gain_c{code}_db"] = gain
         figures[f"cm_settle_c{code}_ns"] = 1e9 * settle

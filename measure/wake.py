@@ -8,6 +8,8 @@ from measure.waveform import (MeasureError, column, crossings, mean_between, rea
 WAKE_TIME = 1e-6
 SETTLED_WINDOW = 0.5e-6
 MODE_DEADLINE = 700e-9
+# the count holds fast mode for 640 ns, so a servo that leaves it sooner never acquired
+MODE_EARLIEST = 500e-9
 MODE_LOW_SHARE = 0.1
 STEER_LIMIT = 0.9
 FAILED_ERROR_MV = 1000.0
@@ -64,7 +66,7 @@ def wake_figures(table, releases=None):
     for index, (release, end) in enumerate(windows, start=1):
         error = value_at(times, vdiff, release + WAKE_TIME) - settled
         switched = mode_time(times, mode, supply, release, end)
-        healthy = healthy and switched is not None and switched <= MODE_DEADLINE
+        healthy = healthy and switched is not None and MODE_EARLIEST <= switched <= MODE_DEADLINE
         errors.append(error)
         figures[f"error{index}_mv"] = 1e3 * error
         figures[f"mode{index}_ns"] = 1e9 * switched if switched is not None else 1e9 * (stop - release)

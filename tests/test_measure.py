@@ -105,6 +105,12 @@ def test_wake_fails_when_the_mode_node_stays_high(tmp_path):
     assert figures["raw_error_mv"] == pytest.approx(1.0, abs=0.02)
 
 
+@pytest.mark.parametrize("mode_fall", [0.0, 300e-9])
+def test_wake_fails_when_fast_mode_ends_before_the_count(tmp_path, mode_fall):
+    figures = wake.wake_figures(read_table(wake_record(tmp_path, 0.001, mode_fall=mode_fall)))
+    assert figures["error_mv"] == wake.FAILED_ERROR_MV
+
+
 def test_wake_fails_when_the_servo_is_pinned(tmp_path):
     figures = wake.wake_figures(read_table(wake_record(tmp_path, 0.001, steer=-0.95)))
     assert figures["error_mv"] == wake.FAILED_ERROR_MV
@@ -227,6 +233,12 @@ def test_function_range_follows_the_codes_not_the_order(tmp_path):
 def test_function_fails_when_fast_mode_never_ends(tmp_path):
     figures = function.function_figures(read_table(function_record(tmp_path, (21.0, -8.0), mode_fall=5e-6)), [63, 0])
     assert figures["gain_range_db"] == function.FAILED_RANGE_DB
+
+
+def test_function_fails_when_the_first_release_never_enters_fast_mode(tmp_path):
+    table = read_table(function_record(tmp_path, (21.0, -8.0)))
+    table["normal"] = [1.8 if t < 3.0e-6 else v for t, v in zip(table["time"], table["normal"])]
+    assert function.function_figures(table, [63, 0])["gain_range_db"] == function.FAILED_RANGE_DB
 
 
 def test_function_fails_when_the_mode_never_reaches_normal(tmp_path):
