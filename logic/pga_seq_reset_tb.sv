@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// one start from all unknown: clk, pd and every flop are x until the case drives them
+// clk, pd and every flop start unknown until the case asserts pd
 module pga_seq_reset_case #(
     parameter int COUNT = 32,
     parameter realtime CLOCK_START = 10.0,

@@ -44,7 +44,7 @@ module pga_seq_tb #(
     int checks = 0;
     int failures = 0;
     int seed = 7;
-    int stops[8] = '{1, 2, 3, COUNT / 2, COUNT - 2, COUNT - 1, COUNT, COUNT + 1};
+    int interrupt_edges[8] = '{1, 2, 3, COUNT / 2, COUNT - 2, COUNT - 1, COUNT, COUNT + 1};
 
     task automatic fail(input string what);
         failures++;
@@ -146,11 +146,11 @@ module pga_seq_tb #(
         end
 
         // pd asserted just after the given counted edge, then released for a whole count
-        foreach (stops[i]) begin
+        foreach (interrupt_edges[i]) begin
             hold(1'b1, 2);
-            hold(1'b0, stops[i]);
+            hold(1'b0, interrupt_edges[i]);
             hold(1'b1, i % 2 + 1);
-            full_count($sformatf("release after pd at count %0d", stops[i]));
+            full_count($sformatf("release after pd at count %0d", interrupt_edges[i]));
         end
 
         // fixed-seed random sequences
