@@ -1,0 +1,15 @@
+# one corner a session, so that no delay of one library leaks into the other
+read_liberty $::env(FLOW_LIBERTY)
+read_db $::env(FLOW_RESULTS)/6_final.odb
+read_sdc $::env(FLOW_SDC)
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+set_propagated_clock [all_clocks]
+read_spef $::env(FLOW_RESULTS)/6_final.spef
+
+report_checks -path_delay max -format full_clock_expanded
+report_checks -path_delay min -format full_clock_expanded
+
+puts "setup_slack_ns [sta::worst_slack -max]"
+puts "hold_slack_ns [sta::worst_slack -min]"
+puts "antenna_violations [check_antennas]"

@@ -1,0 +1,8 @@
+module garbled (a,
+    y);
+ input a;
+ output y;
+
+ sg13g2_inv_1 inverter (.A(a)
+    .Y(y));
+endmodule

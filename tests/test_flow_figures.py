@@ -1,0 +1,131 @@
+import os
+
+import pytest
+
+from flow import figures
+from flow.figures import FigureError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def read(name):
+    with open(case(name)) as handle:
+        return handle.read()
+
+
+def timing(setup, hold, antennas=0):
+    return f"setup_slack_ns {setup}\nhold_slack_ns {hold}\nantenna_violations {antennas}\n"
+
+
+# one corner's log
+
+def test_timing_log():
+    values = figures.parse_timing(read("flow_timing_slow.log"))
+    assert values["setup_slack_ns"] == pytest.approx(14.8164, abs=1e-4)
+    assert values["hold_slack_ns"] == pytest.approx(0.2953, abs=1e-4)
+    assert values["antenna_violations"] == 0
+
+
+def test_negative_slack_is_kept():
+    values = figures.parse_timing(timing(-0.25, -0.031, 3))
+    assert values == {"setup_slack_ns": -0.25, "hold_slack_ns": -0.031, "antenna_violations": 3}
+
+
+@pytest.mark.parametrize("text", [
+    "", "setup_slack_ns 1.0\nantenna_violations 0\n", timing("x", 0.1), timing(1.0, "nan"),
+    timing(1.0, 0.1) + "hold_slack_ns 0.2\n", "setup_slack_ns 1.0 ns\nhold_slack_ns 0.1\nantenna_violations 0\n",
+    timing(1e30, 0.1), timing(1.0, -1e30), timing(1.0, 0.1, 1.5), timing(1.0, 0.1, -1)])
+def test_garbled_timing_fails(text):
+    with pytest.raises(FigureError):
+        figures.parse_timing(text)
+
+
+# corners together
+
+def test_worst_slack_of_both_corners_in_either_order():
+    slow = figures.parse_timing(timing(2.0, 0.4))
+    fast = figures.parse_timing(timing(3.0, 0.1))
+    for corners in ({"slow": slow, "fast": fast}, {"fast": fast, "slow": slow}):
+        result = figures.combine(corners, 0)
+        assert result["setup_slack_ns"] == 2.0
+        assert result["hold_slack_ns"] == 0.1
+
+
+def test_route_violations_add_drc_and_antennas():
+    corners = {"slow": figures.parse_timing(timing(1, 1, 3)), "fast": figures.parse_timing(timing(1, 1, 3))}
+    assert figures.combine(corners, 2)["route_violations"] == 5
+
+
+def test_corners_disagreeing_on_antennas_fail():
+    corners = {"slow": figures.parse_timing(timing(1, 1, 0)), "fast": figures.parse_timing(timing(1, 1, 2))}
+    with pytest.raises(FigureError, match="disagree"):
+        figures.combine(corners, 0)
+
+
+def test_no_corner_fails():
+    with pytest.raises(FigureError):
+        figures.combine({}, 0)
+
+
+# routing reports
+
+def test_drc_report_counts_violations():
+    assert figures.count_drc(read("flow_route_drc.rpt")) == 2
+    assert figures.count_drc("") == 0
+
+
+def test_garbled_drc_report_fails():
+    with pytest.raises(FigureError):
+        figures.count_drc(read("flow_route_drc.rpt") + "Short at 10.4 7.56\n")
+
+
+def test_drc_metric():
+    assert figures.drc_metric(read("flow_route.json")) == 2
+
+
+@pytest.mark.parametrize("text", ["", "{", "[]", '{"detailedroute__route__drc_errors": "0"}',
+                                  '{"detailedroute__route__drc_errors": -1}', '{"detailedroute__route__drc_errors": 1.5}',
+                                  '{"detailedroute__antenna__violating__nets": 0}'])
+def test_bad_drc_metric_fails(text):
+    with pytest.raises(FigureError):
+        figures.drc_metric(text)
+
+
+# command line
+
+def arguments(drc="flow_route_drc.rpt", metrics="flow_route.json"):
+    return ["--timing", "slow=" + case("flow_timing_slow.log"), "fast=" + case("flow_timing_fast.log"),
+            "--drc", case(drc), "--route-metrics", case(metrics)]
+
+
+def test_command_prints_the_figures(capsys):
+    assert figures.main(arguments()) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "setup_slack_ns = 14.8164" in lines
+    assert "hold_slack_ns = 0.1282" in lines
+    assert "route_violations = 2" in lines
+
+
+def test_command_fails_when_report_and_metric_disagree(tmp_path, capsys):
+    metrics = tmp_path / "route.json"
+    metrics.write_text('{"detailedroute__route__drc_errors": 0}')
+    status = figures.main(["--timing", "slow=" + case("flow_timing_slow.log"), "--drc", case("flow_route_drc.rpt"),
+                           "--route-metrics", str(metrics)])
+    assert status == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_command_fails_on_a_missing_report(tmp_path, capsys):
+    status = figures.main(["--timing", "slow=" + case("flow_timing_slow.log"), "--drc", str(tmp_path / "none.rpt"),
+                           "--route-metrics", case("flow_route.json")])
+    assert status == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_command_fails_on_a_corner_given_twice():
+    assert figures.main(["--timing", "slow=" + case("flow_timing_slow.log"), "slow=" + case("flow_timing_fast.log"),
+                         "--drc", case("flow_route_drc.rpt"), "--route-metrics", case("flow_route.json")]) == 1
