@@ -3,9 +3,9 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 PDK_ROOT ?= /opt/pdk
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all setup netlist rtl layout function test signoff check crossings montecarlo clean
+.PHONY: all setup netlist rtl layout flow routed function test signoff check crossings montecarlo clean
 
-all: setup netlist rtl layout
+all: setup netlist rtl layout routed
 
 setup: build/.setup
 
@@ -40,6 +40,25 @@ build/pga_seq.vvp: logic/pga_seq_cosim.sv logic/pga_seq.sv build/sim/sg13g2_lgcp
 build/pga_seq.spice: logic/pga_seq_cosim.spice
 	mkdir -p build
 	sed -e 's|@ROOT@|$(CURDIR)|g' -e 's|@PDK_ROOT@|$(PDK_ROOT)|g' $< > $@
+
+# sequencer through the stock OpenROAD flow, and its routed netlist on the kit's cell SPICE
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/pga_seq/base
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+flow: build/flow/figures.txt
+
+routed: build/pga_seq_routed.spice
+
+build/flow/figures.txt: logic/pga_seq.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh flow/*.py)
+	mkdir -p build/flow
+	rm -f $@
+	flow/run.sh build/flow > $@.part
+	mv $@.part $@
+	cat $@
+
+build/pga_seq_routed.spice: build/flow/figures.txt flow/netlist.py
+	$(PYTHON) -m flow.netlist spice $(FLOW_RESULTS)/6_final.v --library $(STDCELL_SPICE) \
+	  --ports clk,pd,fast --power dvdd --ground vss --output $@
 
 layout: build/gds/pga_core.gds
 

@@ -4,7 +4,7 @@ pd bench: supply current while powered down, clock running, inputs held at 1.15 
 .include benches/include/code.spice
 .include benches/include/clock.spice
 .include build/pga.spice
-.include build/pga_seq.spice
+.include build/pga_seq_routed.spice
 
 Vpds pds 0 {vdig}
 Rpd pds pd 100
