@@ -42,6 +42,12 @@ def parse_timing(text, source="timing log"):
     missing = [key for key in TIMING_KEYS if key not in values]
     if missing:
         raise FigureError(f"{source}: no {', '.join(missing)}")
+    annotation = re.findall(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$", text, re.MULTILINE)
+    if sorted(kind for _, kind in annotation) != ["partially unannotated", "unannotated"]:
+        raise FigureError(f"{source}: no report of the parasitic annotation")
+    lacking = sum(int(count) for count, _ in annotation)
+    if lacking:
+        raise FigureError(f"{source}: {lacking} drivers lack parasitics from the routed layout")
     for key in ("setup_slack_ns", "hold_slack_ns"):
         if abs(values[key]) >= LARGEST_SLACK_NS:
             raise FigureError(f"{source}: {key} is {values[key]:g}, so no path was timed")

@@ -6,9 +6,11 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 set_propagated_clock [all_clocks]
 read_spef $::env(FLOW_RESULTS)/6_final.spef
+report_parasitic_annotation
 
 report_checks -path_delay max -format full_clock_expanded
 report_checks -path_delay min -format full_clock_expanded
+report_check_types -max_slew -max_capacitance -max_fanout -violators
 
 puts "setup_slack_ns [sta::worst_slack -max]"
 puts "hold_slack_ns [sta::worst_slack -min]"

@@ -17,8 +17,11 @@ def read(name):
         return handle.read()
 
 
-def timing(setup, hold, antennas=0):
-    return f"setup_slack_ns {setup}\nhold_slack_ns {hold}\nantenna_violations {antennas}\n"
+ANNOTATED = "Found 0 unannotated drivers.\nFound 0 partially unannotated drivers.\n"
+
+
+def timing(setup, hold, antennas=0, annotation=ANNOTATED):
+    return f"{annotation}setup_slack_ns {setup}\nhold_slack_ns {hold}\nantenna_violations {antennas}\n"
 
 
 # one corner's log
@@ -42,6 +45,14 @@ def test_negative_slack_is_kept():
 def test_garbled_timing_fails(text):
     with pytest.raises(FigureError):
         figures.parse_timing(text)
+
+
+@pytest.mark.parametrize("annotation", ["", "Found 0 unannotated drivers.\n",
+                                        "Found 2 unannotated drivers.\nFound 0 partially unannotated drivers.\n",
+                                        "Found 0 unannotated drivers.\nFound 1 partially unannotated drivers.\n"])
+def test_timing_without_routed_parasitics_fails(annotation):
+    with pytest.raises(FigureError, match="parasitic"):
+        figures.parse_timing(timing(1.0, 0.1, annotation=annotation))
 
 
 # corners together
