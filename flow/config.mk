@@ -29,3 +29,6 @@ export CTS_BUF_DISTANCE = 100
 
 # decap cells are left out, because they break the rules when placed after detailed routing
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# the pins meet neighbouring cells of the macro, and port buffers would add leakage in power-down
+export DONT_BUFFER_PORTS = 1
