@@ -35,7 +35,7 @@ def gain_against_frequency(run, folder):
         axis.semilogx(table["frequency"], table["gain_db"], label=f"code {code}")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("differential gain (dB)")
-    axis.set_ylim(-30, 30)
+    axis.set_ylim(-45, 30)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, loc="lower center", ncol=5)
     save(figure, folder, "datasheet_gain_frequency.png")
@@ -85,6 +85,7 @@ def wake_transient(run, folder):
     output_axis.plot(time_us, [1e3 * v for v in table["vdiff"]])
     output_axis.set_ylabel("outp - outn (mV)")
     output_axis.set_xlabel("time (us)")
+    output_axis.set_xlim(0, 4.5)
     for axis in (mode_axis, output_axis):
         axis.grid(True, alpha=0.3)
     save(figure, folder, "datasheet_wake.png")
@@ -97,7 +98,13 @@ def offsets(run):
             found = re.findall(r"^vout_mv = (\S+)$", handle.read(), re.MULTILINE)
         if len(found) != 1:
             raise MeasureError(f"{log}: {len(found)} lines of vout_mv")
-        values.append(float(found[0]))
+        try:
+            value = float(found[0])
+        except ValueError as error:
+            raise MeasureError(f"{log}: {error}") from error
+        if math.isnan(value):
+            raise MeasureError(f"{log}: vout_mv is nan")
+        values.append(value)
     if not values:
         raise MeasureError(f"no sample runs under {run}")
     return values
