@@ -7,7 +7,7 @@ offset bench: differential output at code 63, zero differential input, servo in 
 .include benches/include/amp.spice
 
 * a 1 Tohm shunt on every node, because one fast_cold draw of 300 found no operating point without it
-* (npn13G2 self-heating limit NaN); it moves no sample by more than a microvolt
+* (npn13G2 self-heating limit NaN); it moved the first five typ samples by about 0.5 uV
 .option rshunt=1e12
 
 .control
