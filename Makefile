@@ -85,3 +85,8 @@ montecarlo: all
 
 clean:
 	rm -rf build
+
+# model records over temperature and the gain linearity, outside CI (doc/model_records.rst)
+.PHONY: model-records
+model-records: all
+	$(PYTHON) -m model.records --jobs $(JOBS)

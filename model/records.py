@@ -1,0 +1,214 @@
+import argparse
+import csv
+import glob
+import os
+import re
+import subprocess
+import sys
+
+import numpy
+
+from model.gain import CODES
+from model.spice import ModelError
+
+CONFIG = "signoff/pga.toml"
+TITLE = "Model records"
+
+
+def simulate(temps, folder, jobs, blocks_only):
+    """signoff sim of the model bench at typ at each temperature; the exit status and its last lines."""
+    command = ["signoff", "sim", CONFIG, "model", "--corner", "typ", "--at", "temp=" + ",".join(temps),
+               "-j", str(jobs), "--out", folder]
+    environment = dict(os.environ, MODEL_BLOCKS_ONLY="1" if blocks_only else "0")
+    result = subprocess.run(command, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    return " ".join(command), result.returncode, result.stdout
+
+
+def runs(folder):
+    """Each run of the model bench under folder: temperature to (gains by code, figures), or to the reason it failed."""
+    found = {}
+    for run_folder in sorted(glob.glob(os.path.join(folder, "spec", "model", "*temp_*"))):
+        match = re.search(r"temp_(-?[0-9.]+)$", run_folder)
+        if not match:
+            continue
+        temp = float(match.group(1))
+        try:
+            found[temp] = (read_gains(os.path.join(run_folder, "model_gain.csv")),
+                           read_figures(os.path.join(run_folder, "command.log")))
+        except ModelError as error:
+            found[temp] = str(error)
+    return found
+
+
+def read_gains(path):
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise ModelError(f"no gain table: {error}") from error
+    if [int(row["code"]) for row in rows] != list(CODES):
+        raise ModelError(f"{path} does not list codes 0 to 63 in order")
+    try:
+        model = [float(row["model_db"]) for row in rows]
+        transistor = [float(row["transistor_db"]) for row in rows] if rows[0]["transistor_db"] else None
+    except (KeyError, ValueError) as error:
+        raise ModelError(f"{path}: {error}") from error
+    return {"model": model, "transistor": transistor}
+
+
+def read_figures(path):
+    figures = {}
+    try:
+        with open(path) as handle:
+            for line in handle:
+                name, separator, text = line.partition(" = ")
+                if separator and re.fullmatch(r"[a-z0-9_]+", name.strip()):
+                    figures[name.strip()] = float(text)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"cannot read figures from {path}: {error}") from error
+    if "model_gain_max_db" not in figures:
+        raise ModelError(f"{path} holds no model figures")
+    return figures
+
+
+def linearity(gains_db):
+    """Deviation of the gain from a straight line in dB against code, and from a gain in proportion to code + 2."""
+    codes = numpy.array(CODES, dtype=float)
+    gains_db = numpy.asarray(gains_db)
+    slope, intercept = numpy.polyfit(codes, gains_db, 1)
+    line = gains_db - (slope * codes + intercept)
+    linear = 10 ** (gains_db / 20) / (codes + 2)
+    proportional = 100 * (linear / linear[-1] - 1)
+    steps = numpy.diff(gains_db)
+    return {"slope": slope, "line": line, "proportional": proportional, "steps": steps}
+
+
+def table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], stdout=subprocess.PIPE, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], stdout=subprocess.PIPE,
+                               text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise ModelError(f"cannot read the commit: {error}") from error
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def document(model_runs, check_runs, model_command, check_command, failures, revision):
+    lines = [TITLE, "=" * len(TITLE), ""]
+    lines += [
+        "These records come from the Python model of the macro, built at each temperature from block simulations "
+        "of the bias bank and DAC, the drawn gain core and the servo at the typical process and 1.8 V. "
+        "They are too long for CI. The transistor-level macro is run beside the model at a few temperatures as a "
+        "check on it.",
+        "",
+        f"This file is written by ``make model-records`` (model/records.py) at commit {revision}. "
+        f"The model runs were ``{model_command}`` with MODEL_BLOCKS_ONLY=1, and the checks "
+        f"``{check_command}``.",
+        "",
+    ]
+    if failures:
+        lines += ["Failed runs", "-----------", ""]
+        lines += [f"- {failure}" for failure in failures]
+        lines.append("")
+
+    good = {temp: result for temp, result in sorted(model_runs.items()) if not isinstance(result, str)}
+    lines += ["Gain over temperature", "---------------------", ""]
+    lines += ["The gain at 10 MHz in dB, normal mode, at each code and temperature (model).", ""]
+    header = ["code"] + [f"{temp:g} C" for temp in good]
+    rows = [[code] + [f"{result[0]['model'][code]:.3f}" for result in good.values()] for code in CODES]
+    lines += [table(header, rows), ""]
+
+    summary = []
+    for temp, result in good.items():
+        model = result[0]["model"]
+        shape = linearity(model)
+        summary.append([f"{temp:g}", f"{model[63]:.3f}", f"{model[0]:.3f}", f"{model[63] - model[0]:.3f}",
+                        f"{shape['slope']:.4f}", f"{numpy.max(numpy.abs(shape['line'])):.2f}",
+                        f"{numpy.max(numpy.abs(shape['proportional'])):.2f}"])
+    lines += ["Gain linearity", "--------------", ""]
+    lines += [
+        "The gain is linear in code + 2 by design, so in dB it is a logarithm of the code and far from a straight "
+        "line. The table gives the straight line that fits the dB gain best, the largest distance from it, and the "
+        "largest deviation of the gain from a gain in proportion to code + 2, referred to code 63.",
+        "",
+        table(["temperature (C)", "code 63 (dB)", "code 0 (dB)", "range (dB)", "fitted slope (dB/code)",
+               "largest distance from the line (dB)", "largest deviation from proportion (%)"], summary),
+        "",
+    ]
+    if 27.0 in good:
+        shape = linearity(good[27.0][0]["model"])
+        model = good[27.0][0]["model"]
+        rows = [[code, f"{model[code]:.3f}", f"{shape['steps'][code]:.3f}" if code < 63 else "",
+                 f"{shape['line'][code]:+.2f}", f"{shape['proportional'][code]:+.2f}"] for code in CODES]
+        lines += ["At 27 C, code by code:", "",
+                  table(["code", "gain (dB)", "step to next code (dB)", "distance from the line (dB)",
+                         "deviation from proportion (%)"], rows), ""]
+
+    lines += ["Model against transistors", "-------------------------", ""]
+    lines += ["Largest gain difference over the 64 codes between the model and the whole macro, with the figures "
+              "printed beside it.", ""]
+    rows = []
+    for temp, result in sorted(check_runs.items()):
+        if isinstance(result, str):
+            rows.append([f"{temp:g}", "failed", "", "", "", "", ""])
+            continue
+        figures = result[1]
+        rows.append([f"{temp:g}", f"{figures['gain_error_db']:.3f}", f"{figures['gain_error_code']:g}",
+                     f"{figures['model_en_nv']:.3f}", f"{figures['transistor_en_nv']:.3f}",
+                     f"{figures['model_fhp_khz']:.1f}", f"{figures['transistor_fhp_khz']:.1f}"])
+    lines += [table(["temperature (C)", "gain error (dB)", "at code", "model noise (nV/rtHz)",
+                     "transistor noise (nV/rtHz)", "model corner (kHz)", "transistor corner (kHz)"], rows), ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model records over temperature, written as a reStructuredText page")
+    parser.add_argument("--temps", default="-40,-25,0,27,50,85,105,125", help="model temperatures in C")
+    parser.add_argument("--check-temps", default="-40,27,125", help="temperatures with the transistors beside")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--out", default="build/model_records")
+    parser.add_argument("--doc", default="doc/model_records.rst")
+    arguments = parser.parse_args(argv)
+    try:
+        revision = commit()
+        failures = []
+        results = {}
+        commands = {}
+        for name, temps, blocks_only in (("model", arguments.temps, True), ("check", arguments.check_temps, False)):
+            folder = os.path.join(arguments.out, name)
+            command, status, output = simulate(temps.split(","), folder, arguments.jobs, blocks_only)
+            commands[name] = command
+            results[name] = runs(folder)
+            expected = {float(temp) for temp in temps.split(",")}
+            for temp in sorted(expected - set(results[name])):
+                results[name][temp] = "no run folder"
+            for temp, result in sorted(results[name].items()):
+                if isinstance(result, str):
+                    failures.append(f"{name} run at {temp:g} C: {result}")
+            # without the transistors the model bench prints no gain_error_db, so signoff sim always fails there
+            if status and not blocks_only:
+                last = output.strip().splitlines()[-1] if output.strip() else "no output"
+                failures.append(f"{name} runs: signoff sim exited with {status} ({last})")
+        text = document(results["model"], results["check"], commands["model"], commands["check"], failures, revision)
+    except ModelError as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
+    with open(arguments.doc, "w") as handle:
+        handle.write(text)
+    for failure in failures:
+        print(f"records: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
