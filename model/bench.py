@@ -99,13 +99,13 @@ class Model:
             raise ModelError(f"model, {mode} mode: {error}") from error
 
     def dc_loop_gain(self):
-        frequencies, loops = self.loop_gains("normal")
+        _, loops = self.loop_gains("normal")
         return loops[0].real
 
-    def output_scale(self):
-        """Differential output voltage per differential current drawn by the servo, at low frequency."""
-        tail = self.tail[63]
-        return self.follower(tail).real * parallel(self.load(tail).real, self.servo["admittance_dc"].real)
+    def servo_poles(self, mode):
+        """The servo's two time constants in one mode, slower first, fitted up to its loop's crossover."""
+        frequencies, loops = self.loop_gains(mode)
+        return wake.two_pole_fit(frequencies, self.servo[mode][1], wake.crossover(frequencies, loops))
 
     def noise(self, groups, servo_noise):
         """Input noise at 10 MHz and code 63, in V/rtHz, and its parts."""
@@ -180,7 +180,7 @@ def run(environment):
     servo = blocks.servo(setting, bias, collector, output)
     model.attach(servo)
     raw = blocks.core_mismatch(setting, bias, model.tail[63])
-    step_times, step_records = blocks.servo_mismatch(setting, bias, collector, output)
+    step_times, step_currents, step_filters = blocks.servo_mismatch(setting, bias, collector, output)
 
     # gain per code
     model_db = {code: db(model.gain(code)) for code in CODES}
@@ -200,12 +200,14 @@ def run(environment):
 
     # servo loop and offset
     loop_gain = model.dc_loop_gain()
-    servo_transconductance = model.servo["normal"][1][0].real
-    steps, servo_offsets = [], []
-    for record in step_records:
-        step, before = wake.step_size(step_times, record, blocks.SWITCH, blocks.STEP_BEFORE, blocks.STEP_AFTER)
-        steps.append(step)
-        servo_offsets.append(-before / servo_transconductance)
+    transconductance = model.servo["normal"][1][0].real
+    injections, servo_offsets = [], []
+    for current, voltage in zip(step_currents, step_filters):
+        filter_step, _ = wake.step_size(step_times, voltage, blocks.SWITCH, blocks.STEP_BEFORE, blocks.STEP_AFTER)
+        current_step, before = wake.step_size(step_times, current, blocks.SWITCH, blocks.STEP_BEFORE,
+                                              blocks.STEP_AFTER)
+        injections.append((filter_step, current_step / transconductance))
+        servo_offsets.append(-before / transconductance)
     raw_sigma = offset.sigma(raw)
     servo_sigma = offset.sigma(servo_offsets)
     offset_sigma = offset.output_sigma(raw_sigma, servo_sigma, loop_gain)
@@ -218,23 +220,31 @@ def run(environment):
     })
 
     # wake-up
-    fhp = model.corner("normal")
-    fhp_fast = model.corner("fast")
-    tau_normal = wake.time_constant(fhp)
-    tau_fast = wake.time_constant(fhp_fast)
+    loops = {}
+    for mode in ("normal", "fast"):
+        slow, quick, fit_error = model.servo_poles(mode)
+        # the first filter's bypass is the stronger switch, so its pole is the higher one in fast mode
+        loops[mode] = wake.Loop(loop_gain, *((slow, quick) if mode == "normal" else (quick, slow)))
+        figures[f"model_{mode}_fit_error_pct"] = 100 * fit_error
     start = max(bias["settle"].values())
     switch = blocks.sequencer_count() / CLOCK
-    scale = model.output_scale()
-    output_steps = [-scale * step for step in steps]
-    errors = wake.settling_errors(raw, output_steps, start, switch, WAKE_TIME, tau_fast, tau_normal)
+    errors = [wake.wake_error(offset_, injection, start, switch, WAKE_TIME, loops["fast"], loops["normal"])
+              for offset_, injection in zip(raw, injections)]
+    normal_poles = model.servo_poles("normal")
+    fast_poles = model.servo_poles("fast")
     figures.update({
-        "model_fhp_khz": fhp / 1e3,
-        "model_fhp_fast_khz": fhp_fast / 1e3,
-        "model_tau_normal_us": 1e6 * tau_normal,
-        "model_tau_fast_ns": 1e9 * tau_fast,
+        "model_fhp_khz": model.corner("normal") / 1e3,
+        "model_fhp_fast_khz": model.corner("fast") / 1e3,
+        "model_normal_tau1_us": 1e6 * normal_poles[0],
+        "model_normal_tau2_us": 1e6 * normal_poles[1],
+        "model_fast_tau1_ns": 1e9 * fast_poles[1],
+        "model_fast_tau2_ns": 1e9 * fast_poles[0],
+        "model_normal_envelope_us": 1e6 * loops["normal"].envelope(),
+        "model_fast_envelope_ns": 1e9 * loops["fast"].envelope(),
         "model_acquisition_start_ns": 1e9 * start,
         "model_switch_ns": 1e9 * switch,
-        "model_switch_step_sigma_uv": 1e6 * offset.sigma(output_steps),
+        "model_filter_step_sigma_uv": 1e6 * offset.sigma([first for first, _ in injections]),
+        "model_gate_step_sigma_uv": 1e6 * offset.sigma([second for _, second in injections]),
         "model_wake_error_mv": 3e3 * offset.sigma(errors),
         "model_wake_error_max_mv": 1e3 * max(abs(error) for error in errors),
     })

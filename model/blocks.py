@@ -16,8 +16,8 @@ TAIL_SWEEP = (0.25, 0.55, 0.15)
 RELEASE = 20e-9
 SWITCH = 30e-9
 STEP_BEFORE = (-10e-9, -1e-9)
-STEP_AFTER = (40e-9, 55e-9)
-STEP_STOP = 90e-9
+STEP_AFTER = (10e-9, 20e-9)
+STEP_STOP = 60e-9
 SERVO_POINTS = 10
 
 
@@ -240,17 +240,22 @@ def servo(setting, lines, collector, output):
 
 
 def servo_mismatch(setting, lines, collector, output):
-    names = [f"step{index}" for index in range(SAMPLES)]
-    records = [f"let step{index} = i(vcn{index}) - i(vcp{index})" for index in range(SAMPLES)]
+    """Differential collector current (drawn from cp less cn) and first-filter voltage of each sample, against time."""
+    currents = [f"current{index}" for index in range(SAMPLES)]
+    filters = [f"filter{index}" for index in range(SAMPLES)]
+    records = []
+    for index in range(SAMPLES):
+        records += [f"let current{index} = i(vcn{index}) - i(vcp{index})",
+                    f"let filter{index} = v(xservo{index}.f1p) - v(xservo{index}.f1n)"]
+    saves = [f"i(vcp{index}) i(vcn{index}) v(xservo{index}.f1p) v(xservo{index}.f1n)" for index in range(SAMPLES)]
     values = dict(setting.mismatch(), SEED=SERVO_SEED, NB_SRV=number(lines["nb_srv"]), PB_SRV=number(lines["pb_srv"]),
                   OUTPUT=number(output), SWITCH=number(SWITCH), SWITCH_END=number(SWITCH + 0.2e-9),
                   STOP=number(STEP_STOP),
                   SAMPLES=samples_block("servo_sample.sp", SAMPLES, {"COLLECTOR": number(collector)}),
-                  SAVES=" ".join(f"i(vcp{index}) i(vcn{index})" for index in range(SAMPLES)),
-                  RECORDS="\n".join(records), COLUMNS=" ".join(names))
+                  SAVES=" ".join(saves), RECORDS="\n".join(records), COLUMNS=" ".join(currents + filters))
     run(setting.folder, "servo_mismatch", render(template("servo_mismatch.sp"), values), ["servo_step.dat"])
     data = table(setting, "servo_step.dat")
-    return column(data, "time"), [column(data, name) for name in names]
+    return column(data, "time"), [column(data, name) for name in currents], [column(data, name) for name in filters]
 
 
 def code_steps(vdig, codes):

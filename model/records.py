@@ -8,6 +8,7 @@ import sys
 
 import numpy
 
+from model import blocks
 from model.gain import CODES
 from model.spice import ModelError
 
@@ -103,18 +104,62 @@ def commit():
     return head + (" with uncommitted changes" if dirty else "")
 
 
+MODEL = """\
+The model
+---------
+
+The model predicts the macro from simulations of its blocks at the same corner, which the model bench makes
+itself. The drawn core is simulated from its extraction.
+
+=====================  ================================================  ==========================================
+block                  simulation                                        parameters
+=====================  ================================================  ==========================================
+pga_bias, pga_dac      dc sweep of every code at three tail voltages,    tail current per code and tail voltage,
+                       release from power-down                           bias line voltages, line settling time
+pga_core               dc sweep and 10 MHz ac at six tail currents,      tail voltage, base current, pair ideality
+                       collector injection, .noise at code 63,           and series resistance, collector load,
+                       {samples} mismatch instances                             follower gain, rb + re, raw offset
+pga_servo              ac with the collectors held in both modes,        transconductance, two time constants a
+                       .noise, transient of {samples} mismatch instances        mode, output admittance, noise current,
+                       across the switch to normal mode                  own offset, filter and gate steps
+=====================  ================================================  ==========================================
+
+The gain is taken at 10 MHz. Each code sets a tail current I, where the DAC's current at the tail voltage meets
+the pair's tail voltage at that current. Each half of the pair carries Ic = I/2 - Ib, and the differential gain is
+
+    A = Af ZL / rin / (1 + T),    rin = n VT / Ic + rs,
+
+where rin is the input resistance of a half from its 50 ohm share of the source to its collector current, ZL the
+core's collector load in parallel with the servo's output admittance, Af the followers' gain into 1 pF, and T the
+servo's loop gain at 10 MHz. The ideality n and the series resistance rs (the emitter resistance and the source
+and base resistance over beta) are fitted to the core's gain at its six tail currents.
+
+The output offset is (vraw + T0 vservo) / (1 + T0), with vraw the core's output offset without the servo,
+vservo the servo's own input offset and T0 its loop gain at dc. The input noise at 10 MHz and code 63 sums the
+pair (4kT (rb + re), collector and base shot noise), the loads (4kT / RL through rin), the servo's collector
+noise current through rin, and the rest of the core (followers and common-mode loop) as the core simulates it.
+rb + re is fitted to the pair's own share of the core's noise.
+
+For wake-up the servo is a loop of two filter states, with time constants fitted to its transconductance up to
+the loop's crossover in each mode. The filters start discharged when the bias lines have settled, and fast mode
+acquires the raw offset until the sequencer's count of {count} cycles at 50 MHz ends. The switch to normal mode then
+steps the first filter by the charge that its switches inject and the second by the step of the servo's current,
+and normal mode runs until 1 us after release. The wake-up error is 3 sigma of that output over the mismatch
+samples.
+"""
+
+
 def document(model_runs, check_runs, model_command, check_command, failures, revision):
     lines = [TITLE, "=" * len(TITLE), ""]
     lines += [
-        "These records come from the Python model of the macro, built at each temperature from block simulations "
-        "of the bias bank and DAC, the drawn gain core and the servo at the typical process and 1.8 V. "
-        "They are too long for CI. The transistor-level macro is run beside the model at a few temperatures as a "
-        "check on it.",
+        "These records come from the Python model of the macro at the typical process and 1.8 V. They are too "
+        "long for CI. The transistor-level macro is run beside the model at a few temperatures as a check on it.",
         "",
         f"This file is written by ``make model-records`` (model/records.py) at commit {revision}. "
         f"The model runs were ``{model_command}`` with MODEL_BLOCKS_ONLY=1, and the checks "
         f"``{check_command}``.",
         "",
+        MODEL.format(samples=blocks.SAMPLES, count=blocks.sequencer_count()),
     ]
     if failures:
         lines += ["Failed runs", "-----------", ""]
@@ -155,19 +200,22 @@ def document(model_runs, check_runs, model_command, check_command, failures, rev
                          "deviation from proportion (%)"], rows), ""]
 
     lines += ["Model against transistors", "-------------------------", ""]
-    lines += ["Largest gain difference over the 64 codes between the model and the whole macro, with the figures "
-              "printed beside it.", ""]
+    lines += ["Largest gain difference over the 64 codes between the model and the whole macro, and the noise and "
+              "high-pass corner of both at code 63. The model's offset and wake-up error are 3 sigma over its "
+              "mismatch samples. The transistors' own are the offset and wake rows of the signoff run.", ""]
     rows = []
     for temp, result in sorted(check_runs.items()):
         if isinstance(result, str):
-            rows.append([f"{temp:g}", "failed", "", "", "", "", ""])
+            rows.append([f"{temp:g}", "failed", "", "", "", "", "", "", ""])
             continue
         figures = result[1]
         rows.append([f"{temp:g}", f"{figures['gain_error_db']:.3f}", f"{figures['gain_error_code']:g}",
                      f"{figures['model_en_nv']:.3f}", f"{figures['transistor_en_nv']:.3f}",
-                     f"{figures['model_fhp_khz']:.1f}", f"{figures['transistor_fhp_khz']:.1f}"])
+                     f"{figures['model_fhp_khz']:.1f}", f"{figures['transistor_fhp_khz']:.1f}",
+                     f"{figures['model_offset_3sigma_mv']:.2f}", f"{figures['model_wake_error_mv']:.3f}"])
     lines += [table(["temperature (C)", "gain error (dB)", "at code", "model noise (nV/rtHz)",
-                     "transistor noise (nV/rtHz)", "model corner (kHz)", "transistor corner (kHz)"], rows), ""]
+                     "transistor noise (nV/rtHz)", "model corner (kHz)", "transistor corner (kHz)",
+                     "model offset (mV)", "model wake-up error (mV)"], rows), ""]
     return "\n".join(lines)
 
 

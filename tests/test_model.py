@@ -5,7 +5,7 @@ import shutil
 import numpy
 import pytest
 
-from model import blocks, gain, noise, offset, wake
+from model import blocks, gain, noise, offset, records, wake
 from model.bench import worst_difference, write_gains
 from model.netlist import core_groups, subcircuits
 from model.spice import ModelError, failures, mismatch_header, read_values, render, run
@@ -98,17 +98,53 @@ def test_gain_table(tmp_path):
 
 # settling
 
-def test_settling_against_known_exponentials():
-    errors = wake.settling_errors([10e-3, -10e-3], [1e-5, 0.0], 100e-9, 600e-9, 1e-6, 50e-9, 2e-6)
-    assert errors[0] == pytest.approx((10e-3 * math.exp(-10) + 1e-5) * math.exp(-0.2))
-    assert errors[1] == pytest.approx(-10e-3 * math.exp(-10) * math.exp(-0.2))
+def test_loop_without_gain_is_two_low_passes():
+    # x1 decays with tau1 and x2 follows it through tau2
+    loop = wake.Loop(0.0, 2e-6, 0.5e-6)
+    state = loop.evolve([1.0, 0.0], 1e-6)
+    assert state == pytest.approx([math.exp(-0.5), 2 / 1.5 * (math.exp(-0.5) - math.exp(-2))])
+    assert loop.envelope() == pytest.approx(2e-6)
 
 
-def test_settling_refuses_a_switch_after_the_wake_time():
+def test_wake_error_against_known_exponentials():
+    # with tau2 far below tau1 each loop is one pole at tau1 / (1 + T0)
+    fast = wake.Loop(9.0, 100e-9, 1e-15)
+    normal = wake.Loop(9.0, 20e-6, 1e-15)
+    error = wake.wake_error(10e-3, [0.0, 0.0], 100e-9, 600e-9, 1e-6, fast, normal)
+    assert error == pytest.approx(9e-3 * math.exp(-50) * math.exp(-0.2), rel=1e-4)
+    error = wake.wake_error(0.0, [1e-6, 0.0], 100e-9, 600e-9, 1e-6, fast, normal)
+    assert error == pytest.approx(-9e-6 * math.exp(-0.2), rel=1e-4)
+
+
+def test_wake_error_refuses_a_switch_after_the_wake_time():
+    loop = wake.Loop(9.0, 20e-6, 1e-6)
     with pytest.raises(ModelError):
-        wake.settling_errors([1e-3], [0.0], 100e-9, 1.2e-6, 1e-6, 50e-9, 2e-6)
+        wake.wake_error(1e-3, [0.0, 0.0], 100e-9, 1.2e-6, 1e-6, loop, loop)
+
+
+def test_unstable_loop_is_refused():
     with pytest.raises(ModelError):
-        wake.settling_errors([1e-3, 2e-3], [0.0], 100e-9, 600e-9, 1e-6, 50e-9, 2e-6)
+        wake.Loop(-2.0, 20e-6, 1e-6)
+
+
+def test_two_pole_fit_recovers_both_time_constants():
+    frequencies = numpy.logspace(0, 7, 71)
+    s = 2j * math.pi * frequencies
+    transconductances = 0.02 / ((1 + s * 25e-6) * (1 + s * 0.7e-6))
+    slow, quick, error = wake.two_pole_fit(frequencies, transconductances, 1e5)
+    assert (slow, quick) == (pytest.approx(25e-6), pytest.approx(0.7e-6))
+    assert error < 1e-6
+    resonant = 0.02 / (1 + s * 1e-6 + s ** 2 * 1e-11)
+    with pytest.raises(ModelError):
+        wake.two_pole_fit(frequencies, resonant, 1e5)
+
+
+def test_crossover_of_a_one_pole_loop():
+    frequencies = numpy.logspace(0, 8, 801)
+    loops = 20 / (1 + 2j * math.pi * frequencies * 1e-6)
+    assert wake.crossover(frequencies, loops) == pytest.approx(math.sqrt(399) / (2 * math.pi * 1e-6), rel=1e-3)
+    with pytest.raises(ModelError):
+        wake.crossover(frequencies, loops / 100)
 
 
 def test_step_size_has_the_sign_of_the_change():
@@ -120,11 +156,8 @@ def test_step_size_has_the_sign_of_the_change():
     assert (step, before) == (pytest.approx(-2.0), pytest.approx(3.0))
 
 
-def test_time_constant_and_closed_loop():
-    assert wake.time_constant(1 / (2 * math.pi)) == pytest.approx(1.0)
+def test_closed_loop_response():
     assert wake.closed_loop_db([1.0, 0.0]) == pytest.approx([-6.0206, 0.0], abs=1e-4)
-    with pytest.raises(ModelError):
-        wake.time_constant(0.0)
 
 
 def test_release_settling_time():
@@ -251,3 +284,45 @@ def test_sequencer_count(tmp_path):
 def test_setting_refuses_a_run_outside_signoff():
     with pytest.raises(ModelError):
         blocks.Setting({})
+
+
+# records
+
+def test_linearity_of_a_proportional_gain():
+    gains = [20 * math.log10(0.3 * (code + 2)) for code in gain.CODES]
+    shape = records.linearity(gains)
+    assert numpy.max(numpy.abs(shape["proportional"])) < 1e-9
+    assert shape["steps"][0] == pytest.approx(20 * math.log10(3 / 2))
+    assert numpy.max(numpy.abs(shape["line"])) > 1.0
+
+
+def test_linearity_of_a_straight_db_line():
+    shape = records.linearity([0.5 * code - 10 for code in gain.CODES])
+    assert shape["slope"] == pytest.approx(0.5)
+    assert numpy.max(numpy.abs(shape["line"])) < 1e-9
+    assert shape["proportional"][0] != pytest.approx(0.0)
+
+
+def test_record_gain_table_round_trip(tmp_path):
+    path = tmp_path / "model_gain.csv"
+    write_gains(str(path), {code: code / 10 for code in gain.CODES}, None)
+    read = records.read_gains(str(path))
+    assert read["model"][63] == pytest.approx(6.3) and read["transistor"] is None
+
+
+def test_record_gain_table_refuses_missing_codes(tmp_path):
+    path = tmp_path / "model_gain.csv"
+    path.write_text("code,model_db,transistor_db\n0,1.0,\n2,1.0,\n")
+    with pytest.raises(ModelError):
+        records.read_gains(str(path))
+    with pytest.raises(ModelError):
+        records.read_gains(str(tmp_path / "absent.csv"))
+
+
+def test_record_figures_need_the_model(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("gain_error_db = 0.01\nmodel_gain_max_db = 20.9\n")
+    assert records.read_figures(str(path))["gain_error_db"] == pytest.approx(0.01)
+    path.write_text("gain_error_db = 0.01\n")
+    with pytest.raises(ModelError):
+        records.read_figures(str(path))
