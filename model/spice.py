@@ -53,9 +53,10 @@ def mismatch_header(header):
     for line in header.splitlines():
         fields = line.split()
         if len(fields) == 3 and fields[0].lower() == ".lib":
-            sections = library_sections(fields[1])
             wanted = fields[2] + "_mismatch"
-            if wanted.lower() in sections:
+            if fields[2].lower().endswith("_mismatch"):
+                switched += 1
+            elif wanted.lower() in library_sections(fields[1]):
                 line = f"{fields[0]} {fields[1]} {wanted}"
                 switched += 1
         lines.append(line)

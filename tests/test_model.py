@@ -223,6 +223,7 @@ def test_mismatch_header_switches_only_sections_that_exist(tmp_path):
     lines = mismatch_header(header).splitlines()
     assert lines[1] == f".lib {library} mos_tt_mismatch"
     assert lines[2] == f".lib {library} dio_tt"
+    assert mismatch_header("\n".join(lines)).splitlines()[1] == f".lib {library} mos_tt_mismatch"
     with pytest.raises(ModelError):
         mismatch_header(f"* typ\n.lib {library} dio_tt\n")
     with pytest.raises(ModelError):
