@@ -109,3 +109,18 @@ clean:
 .PHONY: model-records
 model-records: all
 	$(PYTHON) -m model.records --jobs $(JOBS)
+
+# the datasheet's curves from runs at typ, outside CI; the offset histogram reads make montecarlo's typ run
+DATASHEET := build/datasheet
+
+.PHONY: datasheet
+datasheet: all
+	signoff sim sweeps/datasheet.toml ac_codes noise_spectrum --corner typ --out $(DATASHEET)/curves
+	signoff sim signoff/pga.toml model --corner typ --out $(DATASHEET)/model
+	signoff sim signoff/pga.toml wake --corner typ --samples 2 -j 2 --out $(DATASHEET)/wake
+	test -d build/montecarlo/offset/typ/spec/offset || \
+	  signoff sim signoff/pga.toml offset --corner typ --samples 300 -j $(JOBS) --out build/montecarlo/offset/typ
+	$(PYTHON) scripts/plot_datasheet.py --ac-codes $(DATASHEET)/curves/spec/ac_codes/typ \
+	  --model $(DATASHEET)/model/spec/model/typ --wake $(DATASHEET)/wake/spec/wake/typ_sample_2 \
+	  --offset build/montecarlo/offset/typ/spec/offset --noise $(DATASHEET)/curves/spec/noise_spectrum/typ --out doc
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/gds/pga_core.gds doc/pga_core_layout.png
