@@ -237,6 +237,15 @@ Servo loop gain read below unity
    response to both probe readings. The input's AC magnitude is now a parameter that is zero in
    every bench but ac and noise.
 
+Headroom sweep of 6 minutes a corner
+   Every point of the DC sweep over the codes needed dynamic gmin stepping, because the npn13G2
+   self-heating limit reported NaN in the first Newton iteration even from the converged
+   previous point, so one corner took 6 minutes of CPU. Shunts, gmin, iteration limits and the
+   KLU solver did not help. The bench now takes the power-down operating point and then steps
+   the code in a transient in fast mode, 500 ns a code with square-wave bits of 2 ns edges, and
+   reads each code at the end of its step. At typ it took 2 minutes 21 s, and every figure of
+   the 64 codes agrees with the DC sweep within 0.1 mV.
+
 Wake run of 81 s of CPU
    The global reltol of 1e-4 with a 10 ns step limit cost 14 ms a time point over 5,900 points.
    With the default reltol and a 20 ns limit a run takes 22 s and its figures move by under
