@@ -243,8 +243,9 @@ Headroom sweep of 6 minutes a corner
    previous point, so one corner took 6 minutes of CPU. Shunts, gmin, iteration limits and the
    KLU solver did not help. The bench now takes the power-down operating point and then steps
    the code in a transient in fast mode, 500 ns a code with square-wave bits of 2 ns edges, and
-   reads each code at the end of its step. At typ it took 2 minutes 21 s, and every figure of
-   the 64 codes agrees with the DC sweep within 0.1 mV.
+   reads each code at the end of its step. At typ it took 2 minutes 21 s. Its 64 codes agree
+   with the DC sweep within 1 uV, and its power-down point, now with the servo's fast pin high as
+   pd sets it, within 0.12 mV.
 
 Wake run of 81 s of CPU
    The global reltol of 1e-4 with a 10 ns step limit cost 14 ms a time point over 5,900 points.
