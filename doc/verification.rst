@@ -404,8 +404,8 @@ Each corner is one ``signoff sim`` run with fixed seeds. The 3 sigma and the mea
 bounds that signoff judges (mean minus and plus 3 sigma), and the worst sample and the steering
 fraction from its spread of the samples. A steering fraction of 1 is the servo's whole range.
 
-The runs are those that ``make montecarlo`` issues, on 2026-12-21 and main 4229833, with pga_core
-extracted. The cells, schematics and core layout have not changed since. With three runs at a
+The wake runs are those that ``make montecarlo`` issues, on 2026-12-21 and main 4229833, with pga_core
+extracted, and the offset runs are described below the table. The cells, schematics and core layout have not changed since. With three runs at a
 time, beside a CI run for part of it, the whole target took 98 minutes and 17150 s of CPU, of
 which the wake runs took 70 minutes (58 to 65 s a run), twice the 45 minutes meant for it. The
 wake run at fast_cold was also repeated alone with five runs at a time on main ce48b70 (20
@@ -435,9 +435,9 @@ and the worst sample and steering fraction as the range of the samples.
      -
    * - offset, 300 samples
      - fast_cold
-     - not measured
-     - 299 of 300 runs
-     -
+     - -3.67, 3.56
+     - -3.40 to 2.65
+     - -0.41 to 0.42
      -
    * - offset, 300 samples
      - slow_cold
@@ -458,13 +458,13 @@ and the worst sample and steering fraction as the range of the samples.
      - -0.32 to 0.41
      - 1.311
 
-Every sample met its row, and the servo never steered more than 43% of its range. At fast_cold one
-offset sample (sample 245) has no operating point: gmin and source stepping and the transient
-operating point all failed, after the npn13G2 model reported a NaN in its self-heating
-temperature limit and the reference node went to NaN. signoff counts such a run as a failure, so
-the offset row at fast_cold is not measured in this run, and the case stands in signoff/pending.
-With a 1 Tohm shunt on every node the same sample converged to an ordinary point
-(0.53 mV), and the other 299 samples lie from -3.40 to 2.65 mV, so the failure is one of
-convergence, not of the circuit's state. A start that converges for every draw (a .nodeset on
-vtop, the collectors, the tail and the outputs) is the proposed mend. In every wake sample the servo's mode reached its normal level 641 to
+Every sample met its row, and the servo never steered more than 43% of its range. In the first
+offset run at fast_cold one sample (sample 245) had no operating point: gmin and source stepping
+and the transient operating point all failed, after the npn13G2 model reported a NaN in its
+self-heating temperature limit and the reference node went to NaN. The offset bench now places a
+1 Tohm shunt on every node (``.option rshunt``), which moved the first five typ samples by about
+0.5 uV. The four offset rows above are the runs of that bench, issued as ``make montecarlo`` issues
+them, on 2026-12-21 with the offset bench of main 8d5cf1c (typ, slow_hot and slow_cold with three
+runs at a time, fast_cold with two). Every one of the 1200 runs gave a value, sample 245 at
+fast_cold among them. In every wake sample the servo's mode reached its normal level 641 to
 643 ns after each release and stayed there.
