@@ -404,9 +404,10 @@ Each corner is one ``signoff sim`` run with fixed seeds. The 3 sigma and the mea
 bounds that signoff judges (mean minus and plus 3 sigma), and the worst sample and the steering
 fraction from its spread of the samples. A steering fraction of 1 is the servo's whole range.
 
-The wake runs are those that ``make montecarlo`` issues, on 2026-12-21 and main 4229833, with pga_core
-extracted, and the offset runs are described below the table. The cells, schematics and core layout have not changed since. With three runs at a
-time, beside a CI run for part of it, the whole target took 98 minutes and 17150 s of CPU, of
+The wake runs are those that ``make montecarlo`` issues, on 2026-12-21 and main 4229833, with
+pga_core extracted, and the offset runs are described below the table. The cells, schematics and
+core layout have not changed since, and the sequencer has since gained its clock gate with the
+same behaviour at its pins (logic bench). With three runs at a time, beside a CI run for part of it, the whole target took 98 minutes and 17150 s of CPU, of
 which the wake runs took 70 minutes (58 to 65 s a run), twice the 45 minutes meant for it. The
 wake run at fast_cold was also repeated alone with five runs at a time on main ce48b70 (20
 minutes), with the same figures. Offset and wake are given as the mean minus and plus 3 sigma,
