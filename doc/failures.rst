@@ -237,15 +237,15 @@ Servo loop gain read below unity
    response to both probe readings. The input's AC magnitude is now a parameter that is zero in
    every bench but ac and noise.
 
-Headroom sweep of 6 minutes a corner
-   Every point of the DC sweep over the codes needed dynamic gmin stepping, because the npn13G2
-   self-heating limit reported NaN in the first Newton iteration even from the converged
-   previous point, so one corner took 6 minutes of CPU. Shunts, gmin, iteration limits and the
-   KLU solver did not help. The bench now takes the power-down operating point and then steps
-   the code in a transient in fast mode, 500 ns a code with square-wave bits of 2 ns edges, and
-   reads each code at the end of its step. At typ it took 2 minutes 21 s. Its 64 codes agree
-   with the DC sweep within 1 uV, and its power-down point, now with the servo's fast pin high as
-   pd sets it, within 0.12 mV.
+Headroom sweep of 6 minutes a corner, not mended
+   Every point of the DC sweep over the codes needs dynamic gmin stepping, because the npn13G2
+   self-heating limit reports NaN in the first Newton iteration even from the converged previous
+   point, so one corner takes 6 minutes of CPU. Shunts, gmin, iteration limits and the KLU solver
+   did not help. A transient that stepped the code every 500 ns in fast mode after the power-down
+   operating point took 2 minutes 21 s at typ and agreed with the DC sweep within 1 uV, but it
+   stopped with "timestep too small" on a pair or follower npn13G2 at one or more of the four
+   corners with every edge arrangement tried (2 ns and 5 ns edges, binary and Gray order). The
+   DC sweep is kept.
 
 Wake run of 81 s of CPU
    The global reltol of 1e-4 with a 10 ns step limit cost 14 ms a time point over 5,900 points.
