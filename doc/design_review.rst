@@ -44,9 +44,10 @@ cases after it.
      - The gate cell is instantiated in the RTL and is the only load on clk, and the flow fails
        without it.
      - pd bench on the routed netlist at 125 C, which includes the sequencer's cells with the
-       clock running (dvdd 0.46 to 1.79 uA over the corners, above the plan's 0.8 uA at ff
-       because of cell leakage, the row still met); the flow script's check that clk drives only
-       the gate cell's CLK pin
+       clock running: dvdd 0.46 to 1.79 uA over the corners in the clean-clone CI run of
+       dc0454f, above the plan's 0.8 uA at fast_cold because of the cells' leakage, with the
+       whole row met at 1.85 uA; the flow script's check that clk drives only the gate cell's
+       CLK pin
    * - Noise at 10 MHz. With the servo's only low-pass ahead of its preamp, the preamp's noise
        reaches the collectors at up to 8 nV/rtHz.
      - medium

@@ -51,7 +51,7 @@ decays with the normal-mode time constant. The operating range ends at 3 dB of g
 The followers' collectors are fed 0.2 V below vtop, so a 300 mV differential-peak 10 MHz burst of
 1 us at code 63 leaves every npn13G2 at 1.40 V collector-emitter or less (overdrive bench at ss,
 1.9 V, -40 C). With an input offset the clipped output carries a DC component that the servo
-integrates during the burst, and the output takes up to 1.9 us after it to return within 10 mV of
+integrates during the burst, and the output takes up to 2.05 us after it to return within 10 mV of
 its settled value (overdrive bench, 20 mismatch samples at typ). The next power-down resets the
 servo.
 
@@ -75,7 +75,8 @@ follow the process corner.
 | normal-mode high-pass corner (kHz) | ac | 200 or less | 93.5 | 66.1 | 127.4 | 74.4 | met |
 | wake-up error 1 us after release, worse of two releases, 3 sigma (mV) | wake | within 10 | 0.093 | 0.065 | 0.138 | 0.096 | met |
 | output offset at code 63, 3 sigma (mV) | offset | within 30 | 4.24 | 5.78 | 3.81 | 3.79 | met |
-| power-down current at 125 C (uA) | pd | 2 or less | 0.065 | 0.018 | 0.298 | 0.018 | met, sequencer cells not simulated |
+| power-down current at 125 C (uA) | pd | 2 or less | 0.788 | 0.472 | 1.848 | 0.472 | met, routed sequencer on the kit's cell SPICE |
+| of which dvdd, sequencer and level-shifter inputs (uA) | pd | not specified | 0.765 | 0.460 | 1.787 | 0.460 | |
 | input pin current in power-down at 125 C (uA) | pd | 0.2 or less (own row) | 1.8e-5 | 1.7e-5 | 1.8e-5 | 1.7e-5 | met |
 | active power at code 63 (mW) | power | 10 or less at typ | 3.10 | | | | met |
 | input noise at 10 MHz (nV/rtHz) | noise | 4 or less (stretch) | 1.82 | 2.41 | 1.41 | 1.49 | met |
@@ -93,14 +94,20 @@ follow the process corner.
 | servo loop phase margin (deg) | stab | 45 or more | 62.1 | 61.4 | 61.6 | 62.6 | met |
 | servo DC loop gain | stab | 10 or more (design target) | 22.4 | 14.8 | 25.4 | 29.2 | |
 | fast-mode high-pass corner (kHz) | ac | 3000 or more (design target) | 5576 | 3031 | 7105 | 6462 | |
-| model gain error (dB) | model | 0.5 or less at typ | | | | | not built |
-| logic bench, reset test, flow | logic, flow | | | | | | not built |
+| model gain error, largest over the 64 codes (dB) | model | 0.5 or less at typ | 0.015 | | | | met |
+| logic bench failures, reset test unknown outputs | logic | 0 | 0, 0 | | | | met |
+| worst setup and hold slack, slow and fast libraries with 5% derate (ns) | flow | 0 or more | 14.93, 0.131 | | | | met |
+| routing and antenna violations of the routed sequencer | flow | 0 | 0 | | | | met |
 
-The model, the logic bench and reset test, the flow, the sequencer's clock gate and the planted
-circuit and logic faults that go with them are not built yet. They stand in signoff/pending with
-their reasons, which CI prints after every run, beside the overdrive recovery miss, one
-offset sample of the 300-sample run at fast_cold that has no operating point, and the run time
-of make montecarlo (doc/verification.rst).
+The datasheet (doc/datasheet.rst) gives every row at every corner with its source and the main
+curves. The Python model of the model bench predicts the macro from block simulations at the same
+corner and agrees with the transistors' gain within 0.015 dB at every code at typ; it also gives
+the output offset (3.90 mV at 3 sigma), the input noise at 10 MHz (1.816 nV/rtHz) and the
+high-pass corner (93.5 kHz) beside the transistors' figures. The flow and logic rows come from the
+sequencer's OpenROAD flow (23 cells) and its Icarus testbenches; both have no corner and are run
+once. signoff/pending, which CI prints after every run, holds only two rows of the project's own:
+the overdrive recovery, a stretch row missed by 51 ns, and the run time of make montecarlo
+(doc/verification.rst).
 
 At each release the DAC's current arrives before the pass device lifts vtop, so the collectors
 sag and the pair's base-collector junction is forward-biased by up to 0.97 V for about 30 ns
@@ -143,24 +150,26 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 
 ## Use
 
-On a fresh machine, with ngspice, xschem, Icarus Verilog, signoff and the IHP SG13G2 PDK under
-$PDK_ROOT, two commands do all the set-up and work.
+On a fresh machine, with ngspice, xschem, Icarus Verilog, OpenROAD with its flow scripts under
+$FLOW_HOME, Yosys, signoff and the IHP SG13G2 PDK under $PDK_ROOT, two commands do all the set-up
+and work.
 
 | command | what it does |
 | --- | --- |
 | `make layout` | draws pga_core into build/gds/pga_core.gds with layout/pga_core.py (part of `make all`) |
 | `make function` | the main job: the function bench at typ, printing the gain at codes 63 and 0 and the common-mode settling, the wake bench at typ with 20 mismatch samples, printing the wake-up error, and the PNG of the wake-up waveforms in build/wake_typ.png |
-| `make check` | the test command: builds everything, runs `signoff run` whole on every configuration in signoff/ (pga.toml and pga_core.toml) and the measurement tests (pytest) |
+| `make check` | the test command: builds everything, runs `signoff run` whole on every configuration in signoff/ (pga.toml and pga_core.toml) and the tests (pytest) |
 | `make crossings` | every bench once at the four crossings of sweeps/crossings.toml, outside CI (doc/verification.rst) |
 | `make montecarlo` | the offset bench with 300 samples at every corner and the wake bench with 100 at slow_cold and fast_cold, outside CI (doc/verification.rst) |
+| `make model-records` | the Python model's gain per code from -40 to 125 C and its linearity, with the transistors beside it at three temperatures, written to doc/model_records.rst |
+| `make datasheet` | the datasheet's curves at typ (doc/datasheet_*.png) from the ac_codes and noise_spectrum benches of sweeps/datasheet.toml, the model bench, two wake samples and make montecarlo's offset run at typ, and the layout picture |
+| `make flow` | the sequencer through the kit's stock OpenROAD flow into build/flow; `make all` turns its routed netlist into build/pga_seq_routed.spice for the pd bench |
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`, then prints signoff/pending.
-On a clean clone with 8 cores and an empty HOME, the whole of `.ci/run` took 27.4 minutes on
-2026-12-21, of which the spec check of pga.toml took 1500 s, its planted fault 123 s and
-pga_core.toml about half a minute. The headroom and p1db benches at the slow corners are the last
-to finish. The verdict was SIGNOFF OPEN for pga, with only the pending rows failing, and SIGNOFF
-PASS for pga_core. The Results section gives the figures of that run, which equal those of the two
-runs before it on the same circuit.
+On a clean clone of main dc0454f with 8 cores and an empty HOME, the whole of `.ci/run` took 26.1
+minutes on 2026-12-21, of which the spec check of pga.toml took 1293 s, its three planted faults
+166 s and pga_core.toml about half a minute. The verdict was SIGNOFF PASS for pga and for
+pga_core. The Results section and the datasheet give the figures of that run.
 
 ## Layout of the repository
 
@@ -169,10 +178,13 @@ runs before it on the same circuit.
 | cells | one SPICE subcircuit a block, with the reason for each size beside the device; pga_core lists pga_gain and pga_buf |
 | layout | the KLayout script that draws pga_core from the kit's PCells |
 | xschem | the top-level schematics pga and pga_amp and a symbol for each leaf; the build netlists them into build/pga.spice |
-| logic | the sequencer RTL and its ngspice co-simulation wrapper |
+| logic | the sequencer RTL, its co-simulation wrapper, and its self-checking testbench and reset test |
+| flow | the OpenROAD flow script of the sequencer, its constraints, and the converter of its routed netlist to the kit's cell SPICE |
+| model | the Python model of the macro built from block simulations, run by the model bench, and its deck templates in benches/model |
+| scripts | the logic bench's runner and the scripts that draw the plots |
 | benches | the signoff benches, their shared sources, and benches/blocks, the block benches run by hand while designing (not run in CI) |
 | measure | the measurement code that the benches' post scripts run, tested in tests |
 | signoff | the configurations (pga.toml for the macro, pga_core.toml for the drawn core), the locked limits and the pending list |
-| sweeps | the configuration of the crossings, run by make crossings outside CI |
-| tests | the measurement tests, their cases in tests/cases and the planted faults in tests/faults |
-| doc | the design review, the design failures, the verification outside CI and the plots |
+| sweeps | the configurations of the crossings and of the datasheet's curves, run outside CI |
+| tests | the tests of the measurements, the model, the flow's converter and the datasheet script, their cases in tests/cases and the planted faults in tests/faults |
+| doc | the datasheet, the design review, the design failures, the verification outside CI, the model records and the plots |
