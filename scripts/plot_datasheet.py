@@ -1,5 +1,4 @@
 import argparse
-import csv
 import glob
 import math
 import os
@@ -14,6 +13,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from measure.waveform import MeasureError, read_table  # noqa: E402
+from model.records import read_gains  # noqa: E402
+from model.spice import ModelError  # noqa: E402
 
 CODES = (0, 16, 32, 48, 63)
 SIZE = (6.4, 3.4)
@@ -41,23 +42,12 @@ def gain_against_frequency(run, folder):
     save(figure, folder, "datasheet_gain_frequency.png")
 
 
-def read_model_gain(path):
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    if len(rows) != 64:
-        raise MeasureError(f"{path} holds {len(rows)} codes, expected 64")
-    try:
-        return ([int(row["code"]) for row in rows], [float(row["model_db"]) for row in rows],
-                [float(row["transistor_db"]) for row in rows])
-    except (KeyError, ValueError) as error:
-        raise MeasureError(f"{path}: {error}") from error
-
-
 def gain_against_code(run, folder):
-    codes, model, transistors = read_model_gain(os.path.join(run, "model_gain.csv"))
+    gains = read_gains(os.path.join(run, "model_gain.csv"))
+    if gains["transistor"] is None:
+        raise MeasureError(f"{run}: the model bench ran without the transistors")
+    model, transistors = gains["model"], gains["transistor"]
+    codes = list(range(len(model)))
     figure, (axis, error_axis) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.4),
                                               gridspec_kw={"height_ratios": [3, 1]})
     axis.plot(codes, transistors, "o", markersize=3, label="transistors (.ac)")
@@ -148,7 +138,7 @@ def main(argv=None):
         wake_transient(arguments.wake, arguments.out)
         offset_histogram(arguments.offset, arguments.out)
         noise_spectrum(arguments.noise, arguments.out)
-    except MeasureError as error:
+    except (MeasureError, ModelError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
     return 0

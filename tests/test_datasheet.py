@@ -9,31 +9,11 @@ import plot_datasheet  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
 
-def write_gain(path, rows, header="code,model_db,transistor_db"):
-    path.write_text(header + "\n" + "".join(f"{code},{model},{transistor}\n" for code, model, transistor in rows))
-    return str(path)
-
-
-def test_model_gain_reads_every_code(tmp_path):
-    rows = [(code, 0.1 * code, 0.1 * code - 0.01) for code in range(64)]
-    codes, model, transistors = plot_datasheet.read_model_gain(write_gain(tmp_path / "gain.csv", rows))
-    assert codes == list(range(64))
-    assert model[63] == pytest.approx(6.3)
-    assert transistors[63] == pytest.approx(6.29)
-
-
-@pytest.mark.parametrize("rows", [
-    [(code, 1.0, 1.0) for code in range(63)],
-    [(code, "x" if code == 5 else 1.0, 1.0) for code in range(64)],
-])
-def test_model_gain_refuses_a_short_or_garbled_record(tmp_path, rows):
+def test_gain_plot_refuses_a_record_without_transistors(tmp_path):
+    rows = "".join(f"{code},{0.1 * code},\n" for code in range(64))
+    (tmp_path / "model_gain.csv").write_text("code,model_db,transistor_db\n" + rows)
     with pytest.raises(MeasureError):
-        plot_datasheet.read_model_gain(write_gain(tmp_path / "gain.csv", rows))
-
-
-def test_model_gain_refuses_a_missing_record(tmp_path):
-    with pytest.raises(MeasureError):
-        plot_datasheet.read_model_gain(str(tmp_path / "none.csv"))
+        plot_datasheet.gain_against_code(str(tmp_path), str(tmp_path))
 
 
 def sample(folder, number, text):
