@@ -164,6 +164,20 @@ Probes of the feed node lost on the extracted core
    top cell, and the benches probe it as the pga_amp net feed. The port took the place of pdh,
    which the core stopped using once the output pull-downs went.
 
+Sequencer and its flow
+----------------------
+
+Stock power grid too large for the sequencer
+   The platform's grid stopped the flow with PDN-0185, because its stripe pitch does not fit a
+   block of 37 um. flow/pdn.tcl draws Metal1 rails and one TopMetal1 stripe pair in its place.
+
+Power-down dvdd current above the plan's budget at ff
+   With the routed sequencer on the kit's cell SPICE, dvdd draws 1.79 uA at fast_cold and 125 C
+   against the plan's 0.8 uA (pd bench of the clean-clone CI run of dc0454f). A run of the
+   routed sequencer alone at ff, 1.32 V and 125 C, outside CI, put its cells' leakage at 0.73 uA
+   and the gate cell's clock pin at 0.84 uA. Port buffers were removed from the flow (DONT_BUFFER_PORTS), which
+   saved two cells. The whole power-down row is met at 1.85 uA against 2 uA.
+
 Benches and measurement
 -----------------------
 
@@ -246,6 +260,13 @@ Headroom sweep of 6 minutes a corner, not mended
    stopped with "timestep too small" on a pair or follower npn13G2 at one or more of the four
    corners with every edge arrangement tried (2 ns and 5 ns edges, binary and Gray order). The
    DC sweep is kept.
+
+Offset draw with no operating point at fast_cold
+   Sample 245 of the 300-sample offset run at fast_cold found no operating point: the npn13G2
+   self-heating limit reported NaN, and gmin stepping, source stepping and the transient
+   operating point all failed. The offset bench now places a 1 Tohm shunt on every node, which
+   moved the first five typ samples by about 0.5 uV, and all 1200 draws at the four corners
+   converge.
 
 Wake run of 81 s of CPU
    The global reltol of 1e-4 with a 10 ns step limit cost 14 ms a time point over 5,900 points.
