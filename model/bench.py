@@ -220,9 +220,10 @@ def run(environment):
     })
 
     # wake-up
-    loops = {}
+    loops, poles = {}, {}
     for mode in ("normal", "fast"):
         slow, quick, fit_error = model.servo_poles(mode)
+        poles[mode] = (slow, quick)
         # the first filter's bypass is the stronger switch, so its pole is the higher one in fast mode
         loops[mode] = wake.Loop(loop_gain, *((slow, quick) if mode == "normal" else (quick, slow)))
         figures[f"model_{mode}_fit_error_pct"] = 100 * fit_error
@@ -230,8 +231,7 @@ def run(environment):
     switch = blocks.sequencer_count() / CLOCK
     errors = [wake.wake_error(offset_, injection, start, switch, WAKE_TIME, loops["fast"], loops["normal"])
               for offset_, injection in zip(raw, injections)]
-    normal_poles = model.servo_poles("normal")
-    fast_poles = model.servo_poles("fast")
+    normal_poles, fast_poles = poles["normal"], poles["fast"]
     figures.update({
         "model_fhp_khz": model.corner("normal") / 1e3,
         "model_fhp_fast_khz": model.corner("fast") / 1e3,
