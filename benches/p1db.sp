@@ -11,12 +11,13 @@ set wr_singlescale
 set wr_vecnames
 option method=gear
 let step = 0
-* input amplitudes from 2 mV to 112 mV differential peak, eight steps per decade, past 3 dB of
-* compression at every corner
-foreach amplitude 2m 2.67m 3.56m 4.74m 6.32m 8.43m 11.2m 15m 20m 26.7m 35.6m 47.4m 63.2m 84.3m 112m
+* a small-signal reference at 2 mV, then eight steps per decade from 11.2 mV to 112 mV differential
+* peak, past 3 dB of compression at every corner, with 1 dB above 20 mV everywhere
+foreach amplitude 2m 11.2m 15m 20m 26.7m 35.6m 47.4m 63.2m 84.3m 112m
   alterparam vamp=$amplitude
   reset
-  tran 0.2n 1u 0 1n
+  * 0.2 us to settle, then three tone periods
+  tran 0.2n 0.5u 0 1n
   let vin = v(sp) - v(sn)
   let vout = v(outp) - v(outn)
   let vce_pairp = v(xdut.cp) - v(xdut.tail)

@@ -8,7 +8,7 @@ from measure.sweep import extreme
 from measure.waveform import MeasureError, column, locate, read_table, report, sine_amplitude
 
 TONE = 10e6
-SETTLE = 0.3e-6
+SETTLE = 0.2e-6
 
 
 RANGE_DB = 3.0
