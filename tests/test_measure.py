@@ -384,6 +384,23 @@ def test_sweep_picks_the_largest_in_either_order(tmp_path, capsys, order):
     assert "vds_pass_v = 0.2" in printed
 
 
+def test_sweep_holds_every_code_in_any_order(tmp_path, capsys):
+    path = write_table(tmp_path / "sweep.dat", {"code": [0, 3, 2, 1], "vce_a": [1.0, 1.3, 1.1, 1.2]})
+    assert sweep.main([path, "--codes", "0:3", "--max", "vce_max_v=vce_"]) == 0
+    assert "vce_max_v = 1.3" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("codes", [[0, 1, 2], [0, 1, 2, 3, 4], [0, 1, 1, 3], [0, 1, 2.5, 3]])
+def test_sweep_refuses_a_short_or_wrong_code_list(tmp_path, codes):
+    path = write_table(tmp_path / "sweep.dat", {"code": codes, "vce_a": [1.0] * len(codes)})
+    assert sweep.main([path, "--codes", "0:3", "--max", "vce_max_v=vce_"]) == 1
+
+
+def test_sweep_refuses_a_garbled_span(tmp_path):
+    path = write_table(tmp_path / "sweep.dat", {"code": [0, 1], "vce_a": [1.0, 1.1]})
+    assert sweep.main([path, "--codes", "0-1", "--max", "vce_max_v=vce_"]) == 1
+
+
 def test_sweep_refuses_a_missing_group(tmp_path):
     path = write_table(tmp_path / "sweep.dat", {"code": [0, 63], "vce_a": [1.0, 1.1]})
     assert sweep.main([path, "--max", "vce_max_v=vbe_"]) == 1
