@@ -124,3 +124,17 @@ datasheet: all
 	  --model $(DATASHEET)/model/spec/model/typ --wake $(DATASHEET)/wake/spec/wake/typ_sample_2 \
 	  --offset build/montecarlo/offset/typ/spec/offset --noise $(DATASHEET)/curves/spec/noise_spectrum/typ --out doc
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/gds/pga_core.gds doc/pga_core_layout.png
+
+# the pass device's VDS at fast_cold, code 63, on the core extracted with capacitance only and with wire
+# resistance too, between the pins and across the device, outside CI (doc/verification.rst)
+RC_HEADROOM := build/rc_headroom
+RC_POST := spec/core/fast_cold/post.log
+
+.PHONY: rc-headroom
+rc-headroom: all
+	signoff sim signoff/pga_core.toml core --corner fast_cold --out $(RC_HEADROOM)/c
+	signoff sim sweeps/rc_headroom.toml core --corner fast_cold --out $(RC_HEADROOM)/rc
+	grep '^vds_pass' $(RC_HEADROOM)/c/$(RC_POST) > $(RC_HEADROOM)/c.txt
+	grep '^vds_pass' $(RC_HEADROOM)/rc/$(RC_POST) > $(RC_HEADROOM)/rc.txt
+	@echo "capacitance only | resistance and capacitance"
+	@paste -d '|' $(RC_HEADROOM)/c.txt $(RC_HEADROOM)/rc.txt

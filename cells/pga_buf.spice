@@ -1,4 +1,4 @@
-.subckt pga_buf cp cn outp outn vtop feed nb_buf pdhb avdd vss
+.subckt pga_buf cp cn outp outn vtop feed_drain feed nb_buf pdhb avdd vss
 
 * emitter followers
 * nothing pulls the outputs down in power-down, so the inputs' junction path ends on the loads' capacitance
@@ -10,7 +10,7 @@ xmsn outn nb_buf vss vss sg13_hv_nmos w=192u l=1u ng=24 ad=36.48p as=38.88p pd=2
 * follower collector feed
 * a flipped voltage follower holds the feed one replica drop (0.2 V) below vtop whatever the
 * followers draw, so that a follower whose output is pinned low never sees vtop across it
-xmfeed feed fg avdd avdd sg13_hv_pmos w=96u l=0.45u ng=12 ad=18.24p as=20.64p pd=100.6u ps=117.2u ; 0.7 mA with 0.3 V or more across it
+xmfeed feed_drain fg avdd avdd sg13_hv_pmos w=96u l=0.45u ng=12 ad=18.24p as=20.64p pd=100.6u ps=117.2u ; 0.7 mA with 0.3 V or more across it
 xmcg fg rg feed avdd sg13_hv_pmos w=64u l=0.5u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u ; half the replica at half its current
 xmcgsink fg nb_buf vss vss sg13_hv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u ; four bias units, 32 uA for a pole well above the loop's crossover
 xcfeed fg feed cap_cmim w=25.8u l=25.8u ; 1 pF, splits the loop's poles and keeps the feed low-impedance above its crossover

@@ -69,7 +69,7 @@ def ring(x1, y1, x2, y2, width=0.78):
 
 def mos_row(kind, w, l, ng, x, y0, sign, units, buses, gates, gap=0.5):
     """Units (gate, drain, source) drawn outward from y0, drains on the odd stripes.
-    Buses and gates give each net a layer and a distance from y0 (and a width)."""
+    Buses and gates give each net a layer and a distance from y0 (and a width and rows of stripe vias)."""
     finger = w / ng
     pitch = l + 0.38
     width = ng * pitch + 0.3
@@ -91,7 +91,8 @@ def mos_row(kind, w, l, ng, x, y0, sign, units, buses, gates, gap=0.5):
             via("Metal1", layer, stub, y0 + sign * distance)
         for stripe in range(ng + 1):
             net = drain if stripe % 2 else source
-            via("Metal1", buses[net][0], left + 0.15 + stripe * pitch, y0 + sign * buses[net][1])
+            rows = buses[net][3] if len(buses[net]) > 3 else 1
+            via("Metal1", buses[net][0], left + 0.15 + stripe * pitch, y0 + sign * buses[net][1], rows=rows)
         used |= {(gate, gates[gate]), (drain, buses[drain]), (source, buses[source])}
     for net, (layer, distance, *size) in used:
         if layer == "Metal1":
@@ -101,6 +102,26 @@ def mos_row(kind, w, l, ng, x, y0, sign, units, buses, gates, gap=0.5):
     return end
 
 
+def check_pair(upper, lower, per_side=8):
+    """Common-centroid order of the pair, which LVS can't see because it merges each side's instances."""
+    problems = []
+    if len(upper) != len(lower):
+        problems.append(f"rows of {len(upper)} and {len(lower)} columns")
+    for column, pair in enumerate(zip(upper, lower)):
+        if pair not in (("A", "B"), ("B", "A"), ("D", "D")):
+            problems.append(f"column {column} holds {pair[0]} over {pair[1]}")
+    for name, row in (("upper", upper), ("lower", lower)):
+        active = row.strip("D")
+        if "D" in active or active != active[::-1]:
+            problems.append(f"{name} row {active} is no palindrome of active devices")
+    for side in "AB":
+        count = (upper + lower).count(side)
+        if count != per_side:
+            problems.append(f"{count} instances on side {side}")
+    if problems:
+        sys.exit("pga_core: pair order broken: " + ", ".join(problems))
+
+
 # input pair, lower row mirrored about y = 0; A is the cp side (base inn), B the cn side
 NPN_PITCH = 6.7
 ROW = 3.33
@@ -108,6 +129,7 @@ upper = "DABBAABBAD"
 lower = "DBAABBAABD"
 collector = {("A", 1): 5.53, ("B", 1): 7.93, ("B", -1): -5.53, ("A", -1): -7.93}
 base = {"A": 0.9, "B": -0.9}
+check_pair(upper, lower)
 for column, sides in enumerate(zip(upper, lower)):
     x = column * NPN_PITCH
     for side, sign in zip(sides, (1, -1)):
@@ -154,7 +176,7 @@ for y in collector.values():
     hwire("Metal3", last, CN_X + 0.3, y)
 for x, y in ((CP_X, collector[("A", 1)]), (CP_X, collector[("A", -1)]), (CN_X, collector[("B", 1)]),
              (CN_X, collector[("B", -1)])):
-    via("Metal3", "Metal4", x, y)
+    via("Metal3", "Metal4", x, y, rows=2)
 vwire("Metal4", CP_X, collector[("A", -1)], CP_Y)
 vwire("Metal4", CN_X, -CP_Y, collector[("B", 1)])
 
@@ -172,23 +194,31 @@ head = LOAD_INNER - 0.28
 tip = LOAD_INNER + 4.93
 left, right = load_x[1] + 1.0, load_x[2] + 1.0
 
-# loadn and loadp across the diagonals
+# the load current crosses every via of this path, so each is an array on a head widened for two rows
+HEAD_IN, TIP_OUT = head - 0.24, tip + 0.16
+for x in (left, right):
+    for sign in (1, -1):
+        rect("Metal1", x - 0.98, sign * (head + 0.15), x + 0.98, sign * (HEAD_IN - 0.31))
+        rect("Metal1", x - 0.98, sign * (tip - 0.15), x + 0.98, sign * (TIP_OUT + 0.31))
+
+# loadn and loadp across the diagonals, each through the same four via levels
 for sign, offset in ((1, -0.5), (-1, 0.5)):
-    via("Metal1", "Metal2", left, sign * head)
-    vwire("Metal2", left, sign * head, sign * 0.5, 0.3)
-    hwire("Metal2", left, right + offset, sign * 0.5, 0.3)
-    via("Metal2", "Metal3", right + offset, sign * 0.5)
-    vwire("Metal3", right + offset, sign * 0.5, -sign * head, 0.3)
-    via("Metal1", "Metal3", right + offset, -sign * head)
+    via("Metal1", "Metal2", left, sign * HEAD_IN, columns=4, rows=2)
+    vwire("Metal2", left, sign * HEAD_IN, sign * 0.3, 0.3)
+    hwire("Metal2", left, right + offset, sign * 0.3, 0.3)
+    via("Metal2", "Metal3", right + offset, sign * 0.3, columns=3)
+    vwire("Metal3", right + offset, sign * 0.3, -sign * HEAD_IN, 0.3)
+    hwire("Metal3", right + offset, right, -sign * HEAD_IN, 0.6)
+    via("Metal1", "Metal3", right, -sign * HEAD_IN, columns=4, rows=2)
 
 # vload, cp and cn on the outer ends
-vwire("Metal3", left, -tip, tip)
+vwire("Metal3", left, -TIP_OUT, TIP_OUT, 0.8)
 for sign in (1, -1):
-    via("Metal1", "Metal3", left, sign * tip)
-via("Metal1", "Metal4", right, tip)
-vwire("Metal4", right, tip, CP_Y)
-via("Metal1", "Metal4", right, -tip)
-vwire("Metal4", right, -tip, -CP_Y)
+    via("Metal1", "Metal3", left, sign * TIP_OUT, columns=4, rows=2)
+via("Metal1", "Metal4", right, TIP_OUT, columns=4, rows=2)
+vwire("Metal4", right, TIP_OUT, CP_Y)
+via("Metal1", "Metal4", right, -TIP_OUT, columns=4, rows=2)
+vwire("Metal4", right, -TIP_OUT, -CP_Y)
 
 # followers
 FOLLOWER_X = load_x[3] + 2.2 + 2.6 + 3.35
@@ -230,8 +260,8 @@ for x in (sink_x - 0.5, sink_end + 0.5):
 # outputs
 OUTP_X, OUTN_X = sink_x - 2.4, sink_x - 1.5
 for sign in (1, -1):
-    via("Metal2", "Metal3", emitter, sign * FOLLOWER_Y)
-    hwire("Metal3", emitter, sink_x, sign * FOLLOWER_Y)
+    via("Metal2", "Metal3", emitter, sign * FOLLOWER_Y, columns=4, rows=2)
+    hwire("Metal3", emitter, sink_x, sign * FOLLOWER_Y, 0.6)
     hwire("Metal3", OUTP_X if sign < 0 else OUTN_X, sink_x, sign * 6.3)
 via("Metal3", "Metal4", OUTP_X, FOLLOWER_Y)
 via("Metal3", "Metal4", OUTP_X, -6.3)
@@ -242,7 +272,7 @@ vwire("Metal4", OUTN_X, -FOLLOWER_Y, 6.3)
 
 # error amplifier: bias row, input pair, mirror and moff
 AMP_X = sink_end + 2.5
-bias = {"vss": ("Metal2", 0.8), "amptail": ("Metal3", 2.0), "ref": ("Metal3", 3.2)}
+bias = {"vss": ("Metal2", 0.8, 0.6, 2), "amptail": ("Metal3", 2.0), "ref": ("Metal3", 3.2)}
 nb_buf = {"nb_buf": ("Metal1", 0)}
 x = mos_row("nmosHV", 4, 1, 1, AMP_X, -7.0, -1, [("nb_buf", "ref", "vss")], bias, nb_buf) + 0.5
 x = mos_row("nmosHV", 32, 1, 8, x, -7.0, -1, [("nb_buf", "amptail", "vss")], bias, nb_buf) + 0.5
@@ -310,17 +340,23 @@ rect("Metal1", load_x[3] + 2.9, SPINE - 0.3, load_x[3] + 3.48, SPINE + 1.0)
 rect("Metal1", pair_right + 0.55, SPINE - 0.3, CP_X - 0.8, SPINE + 0.3)
 vwire("Metal2", sink_x - 1.3, SPINE, -SINK_INNER - 0.8, 0.6)
 hwire("Metal2", sink_x - 1.3, sink_x, -SINK_INNER - 0.8, 0.6)
-via("Metal1", "Metal2", sink_x - 1.3, SPINE)
 vwire("Metal2", AMP_END + 0.5, SPINE, -7.8)
-hwire("Metal2", AMP_END - 0.2, AMP_END + 0.7, -7.8)
+hwire("Metal2", AMP_END - 0.2, AMP_END + 0.7, -7.8, 0.6)
 via("Metal1", "Metal2", AMP_END + 0.5, SPINE)
 
+# avdd strap along the top edge from the error amplifier to the pass device, whose end holds the pin
+# metal and vias follow the kit's DC current limits of its tech LEF: 1 mA/um on Metal1, 2 mA/um on Metal2 to
+# Metal5 and 0.4 mA a via cut
+AVDD_STRAP, AVDD_TOP = 14.2, 17.2
+
 # feed regulator: mfeed, then mrep and mcg interleaved
+# the feed device's drain is a port of its own, so that a testbench can break the loop there
 REG_X = AMP_END + 6.0
-FEED_END = mos_row("pmosHV", 96, 0.45, 12, REG_X, 1.5, 1, [("fg", "feed", "avdd")],
-                   {"avdd": ("Metal2", 0.8), "feed": ("Metal3", 2.0)}, {"fg": ("Metal2", 9.3)})
+FEED_END = mos_row("pmosHV", 96, 0.45, 12, REG_X, 1.5, 1, [("fg", "feed_drain", "avdd")],
+                   {"avdd": ("Metal2", 7.0, 1.2, 2), "feed_drain": ("Metal3", 2.0, 1.0, 2)}, {"fg": ("Metal2", 9.3)})
+REP_X = FEED_END + 0.9
 replica, follower = ("rg", "rg", "rs"), ("rg", "fg", "feed")
-REP_END = mos_row("pmosHV", 32, 0.5, 4, FEED_END + 0.3, 1.5, 1, [replica, follower, replica] * 2,
+REP_END = mos_row("pmosHV", 32, 0.5, 4, REP_X, 1.5, 1, [replica, follower, replica] * 2,
                   {"feed": ("Metal3", 2.0), "rs": ("Metal2", 3.2), "rg": ("Metal3", 4.4), "fg": ("Metal3", 5.6)},
                   {"rg": ("Metal1", 0)}, gap=0.3)
 RG_X = REP_END + 0.6
@@ -329,15 +365,11 @@ via("Metal1", "Metal4", RG_X, 9.9)
 hwire("Metal3", REP_END, RG_X + 0.2, 5.9)
 via("Metal3", "Metal4", RG_X, 5.9)
 vwire("Metal4", RG_X, -3.5, 9.9)
-via("Metal2", "Metal3", FEED_END + 0.1, 10.8)
-vwire("Metal3", FEED_END + 0.1, 7.1, 10.8)
+hwire("Metal2", FEED_END, FEED_END + 0.7, 10.8)
+via("Metal2", "Metal3", FEED_END + 0.5, 10.8)
+vwire("Metal3", FEED_END + 0.5, 7.1, 10.8)
 place("ntap1", REG_X, 11.6, w=f"{REP_END - REG_X:.2f}u", l="1u")
-via("Metal1", "Metal3", REG_X + 1.0, 12.1)
-vwire("Metal3", REG_X + 1.0, 12.1, 13.6)
-vwire("Metal2", REG_X - 0.9, 2.3, 12.1)
-hwire("Metal2", REG_X - 1.1, REG_X, 2.3)
-via("Metal1", "Metal2", REG_X - 0.9, 12.1)
-hwire("Metal1", REG_X - 1.1, REG_X + 0.5, 12.1, 0.5)
+via("Metal1", "Metal5", REG_X + 1.0, 12.1)
 
 # feed regulator: bias units
 sink_unit, feed_unit = ("nb_buf", "rg", "vss"), ("nb_buf", "fg", "vss")
@@ -384,8 +416,8 @@ via("Metal1", "Metal2", switches[1] + 0.15, -0.1)
 AVDD_X = SWITCH_END + 0.9
 hwire("Metal1", SWITCH_END - 1.2, AVDD_X + 0.2, -0.1, 0.5)
 via("Metal1", "Metal4", AVDD_X, -0.1)
-vwire("Metal4", AVDD_X, -0.1, 13.6)
-via("Metal3", "Metal4", AVDD_X, 13.6)
+vwire("Metal4", AVDD_X, -0.1, AVDD_STRAP + 0.4)
+via("Metal4", "Metal5", AVDD_X, AVDD_STRAP + 0.4)
 rect("NWell", REG_X - 0.62, 0.38, REP_END + 0.62, 12.84)
 rect("NWell", SWITCH_X - 0.62, -4.12, SWITCH_END + 0.62, 0.88)
 
@@ -415,12 +447,19 @@ vwire("Metal5", REP_END - 1.0, 7.1, 8.0, 0.62)
 place("via_stack", REP_END - 1.0, 8.0, b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1)
 rect("TopMetal1", REP_END - 1.82, 7.18, CFEED_X + 2.0, 8.82)
 
-# feed along the axis
-via("Metal1", "Metal5", emitter, 0)
-hwire("Metal5", emitter, REG_X, 0, 1.0)
-rect("Metal5", REG_X - 0.3, -3.0, CFEED_X, 3.7)
-for index in range(8):
-    via("Metal3", "Metal5", REG_X + 1.0 + index * 4.4, 3.5)
+# follower collectors along the axis, past the feed device's drain to mcg and the capacitor
+via("Metal1", "Metal5", emitter, 0, columns=3, rows=8)
+rect("Metal5", emitter - 0.6, -2.0, CFEED_X, 2.0)
+rect("Metal5", REP_X, -3.0, CFEED_X, 3.9)
+for index in range(4):
+    via("Metal3", "Metal5", REP_X + 2.0 + index * 6.0, 3.5, columns=3)
+
+# feed device: drain and source to Metal5 through via arrays
+rect("Metal5", REG_X - 0.3, 2.6, FEED_END + 0.3, 4.4)
+rect("Metal5", REG_X - 0.3, 7.4, FEED_END + 0.3, AVDD_STRAP)
+for index in range(4):
+    via("Metal3", "Metal5", REG_X + 1.0 + index * 2.6, 3.5, columns=3, rows=2)
+    via("Metal2", "Metal5", REG_X + 1.0 + index * 2.6, 8.5, columns=3, rows=2)
 
 # vtop
 VTOP_Y = -13.8
@@ -434,7 +473,7 @@ vwire("Metal4", PASS_X + 1.0, VTOP_Y, -1.85)
 # pass device in two mirrored halves
 for sign in (1, -1):
     PASS_END = mos_row("pmosHV", 240, 0.45, 24, PASS_X, sign * 0.35, sign, [("gate", "vtop", "avdd")],
-                       {"vtop": ("Metal3", 1.5, 1.0), "avdd": ("Metal2", 6.0, 1.0)}, {"gate": ("Metal2", 11.3)})
+                       {"vtop": ("Metal3", 1.5, 1.0, 2), "avdd": ("Metal2", 6.0, 1.0, 2)}, {"gate": ("Metal2", 11.3)})
     place("ntap1", PASS_X, sign * 12.5 - 0.5, w=f"{PASS_END - PASS_X:.2f}u", l="1u")
     via("Metal1", "Metal4", PASS_X - 0.8, sign * 12.5)
     hwire("Metal1", PASS_X - 1.0, PASS_X + 0.5, sign * 12.5)
@@ -464,9 +503,19 @@ rect("Metal5", PASS_END + 2.5, -3.6, CAP_X, -3.0)
 rect("Metal5", PASS_X, -2.6, PASS_END, 2.6)
 for index in range(6):
     for sign in (1, -1):
-        via("Metal3", "Metal5", PASS_X + 1.0 + index * 3.6, sign * 1.85)
+        via("Metal3", "Metal5", PASS_X + 1.0 + index * 3.6, sign * 1.85, columns=2, rows=2)
 
-# reference resistor and avdd rail
+# pass device sources up to the avdd strap, the lower half past the vtop plate on the left
+PASS_STRAP_X = CFEED_X + 27.0
+rect("Metal5", PASS_STRAP_X, 4.4, PASS_END, AVDD_TOP)
+rect("Metal5", PASS_STRAP_X, -8.4, PASS_END, -4.4)
+rect("Metal5", PASS_STRAP_X, -8.4, PASS_STRAP_X + 1.2, 4.4)
+for index in range(5):
+    for sign in (1, -1):
+        via("Metal2", "Metal5", PASS_X + 2.6 + index * 3.6, sign * 6.35, columns=3, rows=2)
+
+# reference resistor, its top a Kelvin tap at the pass device's source so that the strap's drop stays out of the
+# pass device's headroom
 REF_Y = 12.25
 place("rppd", REF_X - 0.28, REF_Y - 0.25, rotation=1, w="0.5u", l="61.1u", b=0)
 ref_left = REF_X - 0.28 - 61.1 - 0.28
@@ -478,14 +527,26 @@ vwire("Metal3", ref_left, REF_Y, AVDD_Y)
 hwire("Metal3", ref_left, PASS_X - 0.6, AVDD_Y)
 via("Metal3", "Metal4", PASS_X - 0.8, AVDD_Y)
 via("Metal1", "Metal3", AMP_X + 1.0, 8.4)
-vwire("Metal3", AMP_X + 1.0, 8.4, AVDD_Y)
+vwire("Metal3", AMP_X + 1.0, 8.4, 12.9)
+via("Metal3", "Metal5", AMP_X + 1.0, 12.9)
+vwire("Metal5", AMP_X + 1.0, 12.9, AVDD_STRAP, 0.62)
 vwire("Metal2", AMP_X + 1.0, 6.2, 8.4)
+rect("Metal5", AMP_X, AVDD_STRAP, PASS_END, AVDD_TOP)
+
+# vss strap along the bottom edge, fed from the sinks' and bias units' buses; the pin sits at the bias units so
+# that the sinks' current passes no bias unit's source, and the substrate spine joins the strap only there so
+# that no sink current returns along the spine
+rect("Metal5", sink_x - 2.5, -18.2, REG_X + 0.5, -15.2)
+for x in (sink_x - 1.3, sink_end + 0.5, AMP_END + 0.5, REG_X - 0.9):
+    vwire("Metal2", x, -17.0, SPINE, 0.6)
+    via("Metal2", "Metal5", x, -16.4, columns=2, rows=4)
+vwire("Metal2", sink_end + 0.5, SPINE, -SINK_INNER - 1.1, 0.6)
 
 # ports
 label("Metal2", "inn", -7.8, base["A"])
 label("Metal2", "inp", -7.8, base["B"])
 label("Metal3", "tail", -7.8, 0)
-label("Metal1", "vss", -4.3, 0)
+label("Metal5", "vss", AMP_END + 0.5, -16.7)
 label("Metal4", "cp", CP_X, 0)
 label("Metal4", "cn", CN_X, 0)
 label("Metal3", "vload", left, 0)
@@ -493,8 +554,9 @@ label("Metal3", "outp", sink_end - 0.2, FOLLOWER_Y)
 label("Metal3", "outn", sink_end - 0.2, -FOLLOWER_Y)
 label("Metal3", "nb_buf", NB_X + 1.0, -11.4)
 label("Metal5", "feed", REG_X + 0.5, 0)
+label("Metal5", "feed_drain", REG_X + 0.5, 3.5)
 label("Metal2", "pdhb", MOFF_END, 7.0 - 3.3)
-label("Metal3", "avdd", ref_left + 1.0, AVDD_Y)
+label("Metal5", "avdd", PASS_END - 1.0, AVDD_TOP - 1.5)
 label("Metal5", "vtop", PASS_X + 1.0, 0)
 
 layout.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/pga_core.gds")

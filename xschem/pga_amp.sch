@@ -24,6 +24,8 @@ C {ipin.sym} -400 320 0 0 {name=p17 lab=g4}
 C {ipin.sym} -400 340 0 0 {name=p18 lab=g5}
 C {opin.sym} -400 360 0 0 {name=p19 lab=vtop}
 C {ipin.sym} -400 380 0 0 {name=p20 lab=vload}
+C {opin.sym} -400 400 0 0 {name=p21 lab=feed_drain}
+C {ipin.sym} -400 420 0 0 {name=p22 lab=feed}
 C {pga_ls.sym} 0 0 0 0 {name=xls_pd}
 C {lab_pin.sym} -100 -10 0 0 {name=l_xls_pd_in lab=pd}
 C {lab_pin.sym} 100 -10 0 1 {name=l_xls_pd_out lab=pdh}
@@ -117,11 +119,12 @@ C {lab_pin.sym} 900 810 0 1 {name=l_xcore_cn lab=cn}
 C {lab_pin.sym} 900 830 0 1 {name=l_xcore_vtop lab=vtop}
 C {lab_pin.sym} 900 850 0 1 {name=l_xcore_tail lab=tail}
 C {lab_pin.sym} 700 790 0 0 {name=l_xcore_nb_buf lab=nb_buf}
-C {lab_pin.sym} 700 810 0 0 {name=l_xcore_feed lab=feed}
-C {lab_pin.sym} 700 830 0 0 {name=l_xcore_pdhb lab=pdhb}
-C {lab_pin.sym} 700 850 0 0 {name=l_xcore_vload lab=vload}
-C {lab_pin.sym} 760 890 0 0 {name=l_xcore_avdd lab=avdd}
-C {lab_pin.sym} 800 890 0 0 {name=l_xcore_vss lab=vss}
+C {lab_pin.sym} 700 810 0 0 {name=l_xcore_feed_drain lab=feed_drain}
+C {lab_pin.sym} 700 830 0 0 {name=l_xcore_feed lab=feed}
+C {lab_pin.sym} 700 850 0 0 {name=l_xcore_pdhb lab=pdhb}
+C {lab_pin.sym} 700 870 0 0 {name=l_xcore_vload lab=vload}
+C {lab_pin.sym} 760 910 0 0 {name=l_xcore_avdd lab=avdd}
+C {lab_pin.sym} 800 910 0 0 {name=l_xcore_vss lab=vss}
 C {pga_servo.sym} 1200 800 0 0 {name=xservo}
 C {lab_pin.sym} 1100 730 0 0 {name=l_xservo_senp lab=senp}
 C {lab_pin.sym} 1100 750 0 0 {name=l_xservo_senn lab=senn}

@@ -68,5 +68,11 @@ T {vtop} 75 -86 0 1 0.15 0.15 {}
 B 5 97.5 -62.5 102.5 -57.5 {name=vload dir=in}
 L 4 80 -60 100 -60 {}
 T {vload} 75 -66 0 1 0.15 0.15 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=feed_drain dir=out}
+L 4 80 -40 100 -40 {}
+T {feed_drain} 75 -46 0 1 0.15 0.15 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=feed dir=in}
+L 4 80 -20 100 -20 {}
+T {feed} 75 -26 0 1 0.15 0.15 {}
 T {@symname} -75 -160 0 0 0.25 0.25 {}
 T {@name} -75 -175 0 0 0.2 0.2 {}

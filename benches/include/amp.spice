@@ -5,4 +5,4 @@ Vfasts fasts 0 {fastmode * vdig}
 Rfast fasts fast 100
 
 * the servo senses the outputs and the common-mode loop is closed, as in pga
-xdut avdd dvdd 0 inp inn outp outn outp outn iref pd fast g0 g1 g2 g3 g4 g5 vtop vtop pga_amp
+xdut avdd dvdd 0 inp inn outp outn outp outn iref pd fast g0 g1 g2 g3 g4 g5 vtop vtop feed feed pga_amp
