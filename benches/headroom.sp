@@ -25,7 +25,7 @@ Rpd pds pd 100
 Vfasts fasts 0 0
 Rfast fasts fast 100
 
-xdut avdd dvdd 0 inp inn outp outn outp outn iref pd fast g0 g1 g2 g3 g4 g5 vtop vtop feed feed pga_amp
+xdut avdd dvdd 0 inp inn outp outn outp outn iref pd fast g0 g1 g2 g3 g4 g5 vtop vtop xdut.feed xdut.feed pga_amp
 
 .control
 set wr_singlescale

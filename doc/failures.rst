@@ -73,6 +73,20 @@ Collector sag at release left in place
    fix. The pair's largest base-collector forward bias is printed by the wake and function
    benches (vbc_peak_v).
 
+Static overdrive left the followers conducting
+   A static 0.3 V differential input at code 63 pins outn at 0.21 V (typ) with its sink in
+   triode, but that follower still carries the sink's current (VBE 0.805 V), and the feed
+   device carries 0.74 mA as at code 63 (stab bench). Both followers are cut off only when
+   something else supplies the sinks, as the load capacitors do on a fast falling edge. The
+   stab bench therefore adds a state with 2 kohm pull-ups from avdd on the outputs, in which the
+   feed device carries 33 uA and the loop crosses over at 253 MHz in place of 1.15 GHz.
+
+Feed probes lost when the feed became a pin of pga_amp
+   ngspice names a subcircuit's port by the net it is joined to, so v(xdut.xamp.feed) and
+   v(xdut.feed) no longer existed once pga_amp passed the feed out for the stab bench's probe.
+   pga and the testbenches that instantiate pga_amp join the two feed pins on nets named
+   xamp.feed and xdut.feed, under which the followers' collectors were probed before.
+
 Offset servo and level shifter
 ------------------------------
 
@@ -163,6 +177,21 @@ Probes of the feed node lost on the extracted core
    has, because the extracted core is flat. The feed is now a port of the core, labelled in the
    top cell, and the benches probe it as the pga_amp net feed. The port took the place of pdh,
    which the core stopped using once the output pull-downs went.
+
+Pass device 30 mV short with wire resistance
+   A run of the core bench at fast_cold, code 63, on a resistance-and-capacitance extraction
+   left the pass device 0.152 V against 0.182 V with capacitance only, even after the avdd
+   strap and the reference resistor's Kelvin tap (make rc-headroom). Single via cuts in the load
+   path (vload, the crossed diagonals and the load ends, about 95 ohm a side) raised vtop by
+   22 mV, and the reference mirror's sources sat 1.3 mV above the vss pin because the sinks'
+   current returned along the substrate spine, which cut the reference current by 2% and the
+   reference resistor's drop by 9 mV. Every via of the load path is now an array on a widened head, a vss
+   strap with via arrays carries the sinks' current to a pin at the bias units, and the spine
+   joins it only there.
+
+Bias row's vss vertical widened into a via pad (M2.b)
+   Widening the error amplifier's vss vertical to 0.8 um brought it 0.05 um from the ref bus's
+   via pad. The vertical stays 0.4 um, and the bias row's bus was widened instead.
 
 Sequencer and its flow
 ----------------------
