@@ -469,3 +469,127 @@ them, on 2026-12-21 with the offset bench of main 8d5cf1c (typ, slow_hot and slo
 runs at a time, fast_cold with two). Every one of the 1200 runs gave a value, sample 245 at
 fast_cold among them. In every wake sample the servo's mode reached its normal level 641 to
 643 ns after each release and stayed there.
+
+Follower feed loop
+------------------
+
+The flipped voltage follower that feeds the followers' collectors (xmfeed, xmcg, xcfeed) is a
+local two-stage loop. The core brings the feed device's drain out as the pin feed_drain beside
+the followers' collector node feed, pga_amp passes both out, and pga joins them. The stab bench
+breaks the loop between the two pins with one probe, by voltage and then by current injection,
+in four states:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 60 28
+
+   * - State
+     - Bench condition
+     - Followers' current
+   * - c0
+     - code 0
+     - 0.66 to 0.72 mA together
+   * - c63
+     - code 63
+     - 0.66 to 0.72 mA together
+   * - od
+     - code 63 with a static 0.3 V differential input through the source, which pins outn at
+       0.21 V (typ) and puts its sink in triode
+     - 0.45 to 0.71 mA together; the pinned follower keeps most of its sink's current, less
+       only at slow_cold (outn at 0.03 V)
+   * - cut
+     - code 63 with 2 kohm pull-ups from avdd on both outputs, which take over the sinks'
+       current as the load capacitors do on a fast falling edge
+     - under 1 uA (VBE 0.17 to 0.28 V)
+
+The feed device carries the followers' current plus the common-gate device's 32 uA. The table
+gives the phase margin and crossover of each state, from ``signoff sim signoff/pga.toml stab
+--corner CORNER`` on 2026-12-21 at commit 5e6122c, with pga_core extracted (capacitance only)
+and the other blocks as schematics. The row feed_stability holds the worst of the four to 45
+degrees or more at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - c0 (deg, MHz)
+     - c63 (deg, MHz)
+     - od (deg, MHz)
+     - cut (deg, MHz)
+     - Feed device current, c63 and cut (mA)
+   * - typ
+     - 93.5, 1404
+     - 99.9, 1151
+     - 100.2, 1141
+     - 80.9, 253
+     - 0.750, 0.033
+   * - slow_hot
+     - 94.8, 1149
+     - 103.0, 928
+     - 101.9, 923
+     - 81.8, 205
+     - 0.756, 0.033
+   * - fast_cold
+     - 93.4, 1575
+     - 98.7, 1307
+     - 99.1, 1292
+     - 79.9, 293
+     - 0.748, 0.034
+   * - slow_cold
+     - 94.2, 1384
+     - 96.3, 1255
+     - 93.3, 1127
+     - 81.3, 274
+     - 0.687, 0.032
+
+The crossover falls about 4.5 times once the followers are cut off, because the feed device's
+transconductance falls with its current, and the margin falls by 15 to 21 degrees to about 80
+degrees. The common-mode and servo loops keep 77.1 and 62.1 degrees at typ, against 77.2 and
+62.1 degrees in the clean-clone CI run of dc0454f.
+
+Pass device headroom with wire resistance
+-----------------------------------------
+
+CI extracts the drawn core with capacitance only. ``make rc-headroom`` extracts it once more
+with wire resistance (sweeps/rc_headroom.toml, parasitics = "rc") and runs the operating point
+of the core bench at fast_cold and code 63 on both extractions. measure/extracted.py reads the
+pass device's VDS between the core's avdd and vtop pins, and across each of its 48 fingers, whose
+terminals it finds in the extracted netlist by their gate net. The device's own VDS must stay
+within 10 mV of the capacitance-only figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extraction
+     - Between the pins (V)
+     - Across the device, least finger (V)
+     - Across the device, mean (V)
+   * - capacitance only
+     - 0.1818
+     - 0.1818
+     - 0.1818
+   * - resistance and capacitance
+     - 0.1773
+     - 0.1760
+     - 0.1762
+
+The run is ``make rc-headroom`` on 2026-12-21 at commit 7328b3c (31 s). The device keeps
+5.8 mV less than with capacitance only, and 4.4 mV less between its pins. The earlier layout
+lost 72 mV across the device and 30 mV between the pins, and the figures were recovered by the
+following drawn paths:
+
+- an avdd strap of Metal5, 3 um wide, along the top edge from the error amplifier over the feed
+  regulator to the pass device, with via arrays down to the sources of the pass device and the
+  feed device, and the avdd pin at the pass device's end;
+- the reference resistor's top on the old Metal3 rail, which now joins only the pass device's
+  source buses, so that it is a Kelvin tap and the strap's drop stays out of the pass device's
+  headroom;
+- via arrays of two rows or more on every via of the loads' path (vload, the crossed diagonals
+  and the load ends), on the feed device's drain and source, the followers' collectors and
+  emitters, and the pass device's drains;
+- a vss strap of Metal5 along the bottom edge that carries the sinks' current to a pin at the
+  bias units, so that the reference mirror's sources sit within 0.6 mV of the pin.
+
+With parasitics = "rc" the kit's rppd model takes postsim=1 and leaves the contact resistance to
+the extraction, which changes each resistor by a few ohms. The collectors' extracted wiring is
+18.6 fF on cp and on cn (the wiring bench of signoff/pga_core.toml).
