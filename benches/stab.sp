@@ -155,6 +155,5 @@ foreach state 0 1 2 3
   let vreturn_im = {$injected}.vreturn_im
   wrdata stab_feed_{$loop}.dat vforward_re vforward_im vreturn_re vreturn_im iforward_re iforward_im
 end
-alterparam rpull=1e12
 .endc
 .end

@@ -504,8 +504,9 @@ in four states:
 
 The feed device carries the followers' current plus the common-gate device's 32 uA. The table
 gives the phase margin and crossover of each state, from ``signoff sim signoff/pga.toml stab
---corner CORNER`` on 2026-12-21 at commit 5e6122c, with pga_core extracted (capacitance only)
-and the other blocks as schematics. The row feed_stability holds the worst of the four to 45
+--corner CORNER`` on 2026-12-21, typ and slow_hot at commit 5e6122c and the other two at
+7328b3c, which differ only in net names outside pga_amp, with pga_core extracted (capacitance
+only) and the other blocks as schematics. The row feed_stability holds the worst of the four to 45
 degrees or more at every corner.
 
 .. list-table::

@@ -345,8 +345,8 @@ hwire("Metal2", AMP_END - 0.2, AMP_END + 0.7, -7.8, 0.6)
 via("Metal1", "Metal2", AMP_END + 0.5, SPINE)
 
 # avdd strap along the top edge from the error amplifier to the pass device, whose end holds the pin
-# metal and vias follow the kit's DC current limits of its tech LEF: 1 mA/um on Metal1, 2 mA/um on Metal2 to
-# Metal5 and 0.4 mA a via cut
+# metal and vias are sized by the DC current densities of the kit's tech LEF: 1 mA/um on Metal1, 2 mA/um on
+# Metal2 to Metal5, and 0.4 for each of Via1 to Via4, taken as mA a cut
 AVDD_STRAP, AVDD_TOP = 14.2, 17.2
 
 # feed regulator: mfeed, then mrep and mcg interleaved
