@@ -7,7 +7,7 @@ from measure.waveform import MeasureError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 NETLIST = os.path.join(CASES, "extracted_core.spice")
-RAW = os.path.join(CASES, "extracted_op.raw")
+RAW = os.path.join(CASES, "extracted_op_ascii.txt")
 
 
 def printed(capsys):
