@@ -25,7 +25,7 @@ Rpd pds pd 100
 Vfasts fasts 0 0
 Rfast fasts fast 100
 
-xdut avdd dvdd 0 inp inn outp outn outp outn iref pd fast g0 g1 g2 g3 g4 g5 vtop vtop xdut.feed xdut.feed pga_amp
+xdut avdd dvdd 0 inp inn outp outn outp outn iref pd fast g0 g1 g2 g3 g4 g5 vtop vtop feed feed pga_amp
 
 .control
 set wr_singlescale
@@ -35,8 +35,8 @@ dc Vcode 0 64 1
 let code = v(code)
 let vce_pairp = v(xdut.cp) - v(xdut.tail)
 let vce_pairn = v(xdut.cn) - v(xdut.tail)
-let vce_followp = v(xdut.feed) - v(outp)
-let vce_follown = v(xdut.feed) - v(outn)
+let vce_followp = v(feed) - v(outp)
+let vce_follown = v(feed) - v(outn)
 * the pass device's headroom matters only while active, so the power-down row reads as 1 V
 let vds_pass = (v(avdd) - v(vtop)) * (1 - v(pdshare)) + v(pdshare)
 wrdata headroom.dat code vce_pairp vce_pairn vce_followp vce_follown vds_pass

@@ -10,7 +10,7 @@ overdrive bench: 300 mV 10 MHz burst of 1 us at code 63, normal mode, then recov
 set wr_singlescale
 set wr_vecnames
 option method=gear
-save v(sp) v(sn) v(outp) v(outn) v(xdut.cp) v(xdut.cn) v(xdut.tail) v(xdut.feed)
+save v(sp) v(sn) v(outp) v(outn) v(xdut.cp) v(xdut.cn) v(xdut.tail) v(feed)
 + v(xdut.xservo.srcp) v(xdut.xservo.srcn) v(xdut.xservo.tail)
 * 10.5 us after the burst covers four normal-mode time constants of 2.4 us before the settled window
 * steps of 5 ns at most, because 2 ns took 1.7 times as long and read the worst typ sample's recovery
@@ -21,8 +21,8 @@ let vdiff = v(outp) - v(outn)
 let steer = (v(xdut.xservo.srcp) - v(xdut.xservo.srcn)) / (v(xdut.xservo.srcp) + v(xdut.xservo.srcn) - 2 * v(xdut.xservo.tail))
 let vce_pairp = v(xdut.cp) - v(xdut.tail)
 let vce_pairn = v(xdut.cn) - v(xdut.tail)
-let vce_followp = v(xdut.feed) - v(outp)
-let vce_follown = v(xdut.feed) - v(outn)
+let vce_followp = v(feed) - v(outp)
+let vce_follown = v(feed) - v(outn)
 wrdata overdrive.dat vin vdiff steer vce_pairp vce_pairn vce_followp vce_follown
 .endc
 .end

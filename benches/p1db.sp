@@ -22,8 +22,8 @@ foreach amplitude 2m 11.2m 15m 20m 26.7m 35.6m 47.4m 63.2m 84.3m 112m
   let vout = v(outp) - v(outn)
   let vce_pairp = v(xdut.cp) - v(xdut.tail)
   let vce_pairn = v(xdut.cn) - v(xdut.tail)
-  let vce_followp = v(xdut.feed) - v(outp)
-  let vce_follown = v(xdut.feed) - v(outn)
+  let vce_followp = v(feed) - v(outp)
+  let vce_follown = v(feed) - v(outn)
   wrdata p1db_{$&step}.dat vin vout vce_pairp vce_pairn vce_followp vce_follown
   let step = step + 1
   destroy

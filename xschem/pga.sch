@@ -30,9 +30,8 @@ C {lab_pin.sym} 100 -120 0 1 {name=l_xamp_outp lab=outp}
 C {lab_pin.sym} 100 -100 0 1 {name=l_xamp_outn lab=outn}
 C {lab_pin.sym} 100 -80 0 1 {name=l_xamp_vtop lab=vtop}
 C {lab_pin.sym} 100 -60 0 1 {name=l_xamp_vload lab=vtop}
-C {lab_pin.sym} 100 -40 0 1 {name=l_xamp_feed_drain lab=xamp.feed}
-C {lab_pin.sym} 100 -20 0 1 {name=l_xamp_feed lab=xamp.feed}
-T {feed pins joined on a net named as pga_amp's inner feed node was, which the testbenches probe} 130 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 -40 0 1 {name=l_xamp_feed_drain lab=feed}
+C {lab_pin.sym} 100 -20 0 1 {name=l_xamp_feed lab=feed}
 C {lab_pin.sym} -100 -80 0 0 {name=l_xamp_senp lab=outp}
 C {lab_pin.sym} -100 -60 0 0 {name=l_xamp_senn lab=outn}
 C {lab_pin.sym} -100 -40 0 0 {name=l_xamp_iref lab=iref}

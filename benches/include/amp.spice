@@ -5,5 +5,4 @@ Vfasts fasts 0 {fastmode * vdig}
 Rfast fasts fast 100
 
 * the servo senses the outputs and the common-mode and feed loops are closed, as in pga
-* the feed pins join on a net named as pga_amp's inner feed node was, so that v(xdut.feed) still reads it
-xdut avdd dvdd 0 inp inn outp outn outp outn iref pd fast g0 g1 g2 g3 g4 g5 vtop vtop xdut.feed xdut.feed pga_amp
+xdut avdd dvdd 0 inp inn outp outn outp outn iref pd fast g0 g1 g2 g3 g4 g5 vtop vtop feed feed pga_amp
