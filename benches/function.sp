@@ -18,16 +18,17 @@ set wr_singlescale
 set wr_vecnames
 option method=gear
 save v(pd) v(sp) v(sn) v(inp) v(inn) v(outp) v(outn) v(avdd) v(xdut.xamp.fsh) v(xdut.xamp.xservo.dummy1)
-+ v(xdut.xamp.cp) v(xdut.xamp.cn) v(xdut.xamp.tail) v(xdut.xamp.feed) v(xdut.xamp.xservo.srcp)
-+ v(xdut.xamp.xservo.srcn) v(xdut.xamp.xservo.tail)
++ v(xdut.xamp.xservo.dummy2) v(xdut.xamp.cp) v(xdut.xamp.cn) v(xdut.xamp.tail) v(xdut.xamp.feed)
++ v(xdut.xamp.xservo.srcp) v(xdut.xamp.xservo.srcn) v(xdut.xamp.xservo.tail)
 tran 0.5n 6.5u 0 2n
 let pd = v(pd)
 let vin = v(sp) - v(sn)
 let vdiff = v(outp) - v(outn)
 let vcm = (v(xdut.xamp.cp) + v(xdut.xamp.cn)) / 2
 let fsh = v(xdut.xamp.fsh)
-* the servo's own inverter of its fast input, high in normal mode
+* the servo's own inverters of fsh and fshb, high and low in normal mode
 let normal = v(xdut.xamp.xservo.dummy1)
+let normalb = v(xdut.xamp.xservo.dummy2)
 let avdd = v(avdd)
 let steer = (v(xdut.xamp.xservo.srcp) - v(xdut.xamp.xservo.srcn)) / (v(xdut.xamp.xservo.srcp) + v(xdut.xamp.xservo.srcn) - 2 * v(xdut.xamp.xservo.tail))
 let vce_pairp = v(xdut.xamp.cp) - v(xdut.xamp.tail)
@@ -36,6 +37,10 @@ let vce_followp = v(xdut.xamp.feed) - v(outp)
 let vce_follown = v(xdut.xamp.feed) - v(outn)
 let vbc_pairp = v(inn) - v(xdut.xamp.cp)
 let vbc_pairn = v(inp) - v(xdut.xamp.cn)
-wrdata function.dat pd vin vdiff vcm fsh normal avdd steer vce_pairp vce_pairn vce_followp vce_follown vbc_pairp vbc_pairn
+* current into each input pin through the 50 ohm source resistors Rsp and Rsn
+let iin_p = (v(sp) - v(inp)) / 50
+let iin_n = (v(sn) - v(inn)) / 50
+wrdata function.dat pd vin vdiff vcm fsh normal normalb avdd steer vce_pairp vce_pairn vce_followp vce_follown
++ vbc_pairp vbc_pairn iin_p iin_n
 .endc
 .end

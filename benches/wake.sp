@@ -1,4 +1,4 @@
-wake bench: settling 1 us after each of two power-down releases, code 63, sequencer running
+wake bench: settling from 1 us after each of two power-down releases to the next entry, code 63, sequencer running
 .param inac=0 tonea=0 toneb=1 tonec=1 codea=63 codeb=63 tcode=1 vamp=0 ftone=10Meg
 .include benches/include/sources.spice
 .include benches/include/code.spice
@@ -22,15 +22,16 @@ xdut avdd dvdd 0 inp inn outp outn iref clk pd g0 g1 g2 g3 g4 g5 pga
 set wr_singlescale
 set wr_vecnames
 option method=gear
-save v(pd) v(inp) v(inn) v(outp) v(outn) v(avdd) v(xdut.xamp.xservo.dummy1) v(xdut.xamp.cp) v(xdut.xamp.cn)
-+ v(xdut.xamp.tail) v(xdut.xamp.feed) v(xdut.xamp.xservo.srcp) v(xdut.xamp.xservo.srcn)
-+ v(xdut.xamp.xservo.tail)
+save v(pd) v(sp) v(sn) v(inp) v(inn) v(outp) v(outn) v(avdd) v(xdut.xamp.xservo.dummy1)
++ v(xdut.xamp.xservo.dummy2) v(xdut.xamp.cp) v(xdut.xamp.cn) v(xdut.xamp.tail) v(xdut.xamp.feed)
++ v(xdut.xamp.xservo.srcp) v(xdut.xamp.xservo.srcn) v(xdut.xamp.xservo.tail)
 * 12 us past the second switch-back covers four normal-mode time constants down to a 53 kHz corner
 tran 2n 16u 0 20n
 let pd = v(pd)
 let vdiff = v(outp) - v(outn)
-* the servo's own inverter of its fast input, high in normal mode
+* the servo's own inverters of fsh and fshb, high and low in normal mode
 let normal = v(xdut.xamp.xservo.dummy1)
+let normalb = v(xdut.xamp.xservo.dummy2)
 let avdd = v(avdd)
 let steer = (v(xdut.xamp.xservo.srcp) - v(xdut.xamp.xservo.srcn)) / (v(xdut.xamp.xservo.srcp) + v(xdut.xamp.xservo.srcn) - 2 * v(xdut.xamp.xservo.tail))
 let vce_pairp = v(xdut.xamp.cp) - v(xdut.xamp.tail)
@@ -39,6 +40,10 @@ let vce_followp = v(xdut.xamp.feed) - v(outp)
 let vce_follown = v(xdut.xamp.feed) - v(outn)
 let vbc_pairp = v(inn) - v(xdut.xamp.cp)
 let vbc_pairn = v(inp) - v(xdut.xamp.cn)
-wrdata wake.dat pd vdiff normal avdd steer vce_pairp vce_pairn vce_followp vce_follown vbc_pairp vbc_pairn
+* current into each input pin through the 50 ohm source resistors Rsp and Rsn
+let iin_p = (v(sp) - v(inp)) / 50
+let iin_n = (v(sn) - v(inn)) / 50
+wrdata wake.dat pd vdiff normal normalb avdd steer vce_pairp vce_pairn vce_followp vce_follown vbc_pairp vbc_pairn
++ iin_p iin_n
 .endc
 .end

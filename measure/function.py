@@ -5,7 +5,7 @@ import sys
 from measure.sweep import extreme
 from measure.waveform import (MeasureError, column, mean_between, read_table,
                               settle_time, sine_amplitude, report)
-from measure.wake import MODE_DEADLINE, MODE_EARLIEST, STEER_LIMIT, mode_time, release_windows
+from measure.wake import STEER_LIMIT, junction_figures, mode_times, release_windows, switched_in_time
 
 TONE = 10e6
 CM_BAND = 0.02
@@ -20,7 +20,7 @@ def function_figures(table, codes):
     if len(windows) != len(codes):
         raise MeasureError(f"{len(windows)} releases in the record for {len(codes)} codes")
     vin, vdiff, vcm = column(table, "vin"), column(table, "vdiff"), column(table, "vcm")
-    mode, supply, steer = column(table, "normal"), column(table, "avdd"), column(table, "steer")
+    steer = column(table, "steer")
     figures = {}
     healthy = True
     gains = {}
@@ -34,14 +34,14 @@ def function_figures(table, codes):
         gains[code] = gain
         settle = settle_time(times, vcm, release, end, CM_BAND)
         settles.append(settle)
-        switched = mode_time(times, mode, supply, release, end)
+        switched, switched_b = mode_times(table, times, release, end)
         final_steer = mean_between(times, steer, end - TAIL, end)
-        ok = (switched is not None and MODE_EARLIEST <= switched <= MODE_DEADLINE
-              and abs(final_steer) < STEER_LIMIT)
-        healthy = healthy and ok
+        healthy = (healthy and switched_in_time(switched) and switched_in_time(switched_b)
+                   and abs(final_steer) < STEER_LIMIT)
         figures[f"gain_c{code}_db"] = gain
         figures[f"cm_settle_c{code}_ns"] = 1e9 * settle
-        figures[f"mode_c{code}_ns"] = 1e9 * switched if switched is not None else 1e9 * (end - release)
+        for name, value in (("mode", switched), ("modeb", switched_b)):
+            figures[f"{name}_c{code}_ns"] = 1e9 * (value if value is not None else end - release)
         figures[f"steer_c{code}"] = final_steer
     top, bottom = max(codes), min(codes)
     span = gains[top] - gains[bottom]
@@ -50,8 +50,7 @@ def function_figures(table, codes):
     figures["cm_settle_ns"] = 1e9 * max(settles)
     figures["healthy"] = 1.0 if healthy else 0.0
     figures["vce_peak_v"] = extreme(table, "vce_", lambda a, b: a > b)[0]
-    if any(name.startswith("vbc_") for name in table):
-        figures["vbc_peak_v"] = extreme(table, "vbc_", lambda a, b: a > b)[0]
+    figures.update(junction_figures(table))
     return figures
 
 

@@ -28,8 +28,8 @@ def release_windows(times, pd):
     return windows
 
 
-def mode_time(times, mode, supply, start, stop):
-    """Time after start from which the servo's mode node (high in normal mode) stays high until stop, else None.
+def mode_time(times, mode, supply, start, stop, high_in_normal=True):
+    """Time after start from which a servo mode node stays at its normal-mode level until stop, else None.
 
     A mode that reaches normal early and leaves it again, as an inverted mode sense does, gives None.
     """
@@ -37,11 +37,43 @@ def mode_time(times, mode, supply, start, stop):
     for t, v, s in zip(times, mode, supply):
         if t < start or t > stop:
             continue
-        if v < (1 - MODE_LOW_SHARE) * s:
+        normal = v > (1 - MODE_LOW_SHARE) * s if high_in_normal else v < MODE_LOW_SHARE * s
+        if not normal:
             since = None
         elif since is None:
             since = t
     return None if since is None else since - start
+
+
+def mode_times(table, times, start, stop):
+    """Switch times of both servo mode nodes, normal (high in normal mode) and normalb (low in normal mode)."""
+    supply = column(table, "avdd")
+    return (mode_time(times, column(table, "normal"), supply, start, stop, high_in_normal=True),
+            mode_time(times, column(table, "normalb"), supply, start, stop, high_in_normal=False))
+
+
+def switched_in_time(switched):
+    return switched is not None and MODE_EARLIEST <= switched <= MODE_DEADLINE
+
+
+def window_error(times, values, settled, start, stop):
+    """The sample farthest from settled between start and stop, ends interpolated, less settled."""
+    if stop <= start:
+        raise MeasureError(f"the window from {start:g} to {stop:g} s is empty")
+    samples = [value_at(times, values, start)]
+    samples += [v for t, v in zip(times, values) if start < t < stop]
+    samples.append(value_at(times, values, stop))
+    return max(samples, key=lambda v: abs(v - settled)) - settled
+
+
+def junction_figures(table):
+    """Largest pair base-collector voltage and largest input-pin current magnitude over the whole record."""
+    highest = extreme(table, "iin_", lambda a, b: a > b)[0]
+    lowest = extreme(table, "iin_", lambda a, b: a < b)[0]
+    return {
+        "vbc_peak_v": extreme(table, "vbc_", lambda a, b: a > b)[0],
+        "iin_peak_ua": 1e6 * max(highest, -lowest),
+    }
 
 
 def wake_figures(table, releases=None):
@@ -57,32 +89,37 @@ def wake_figures(table, releases=None):
     if stop - SETTLED_WINDOW < starts[-1] + WAKE_TIME:
         raise MeasureError("the record ends before its settled window")
     settled = mean_between(times, vdiff, stop - SETTLED_WINDOW, stop)
-    mode = column(table, "normal")
-    supply = column(table, "avdd")
     steer = mean_between(times, column(table, "steer"), stop - SETTLED_WINDOW, stop)
     healthy = abs(steer) < STEER_LIMIT
     figures = {}
-    errors = []
+    errors, instants = [], []
     for index, (release, end) in enumerate(windows, start=1):
-        error = value_at(times, vdiff, release + WAKE_TIME) - settled
-        switched = mode_time(times, mode, supply, release, end)
-        healthy = healthy and switched is not None and MODE_EARLIEST <= switched <= MODE_DEADLINE
+        if end <= release + WAKE_TIME:
+            raise MeasureError(f"the release at {release:g} s ends before its wake time")
+        error = window_error(times, vdiff, settled, release + WAKE_TIME, end)
+        instant = value_at(times, vdiff, release + WAKE_TIME) - settled
+        switched, switched_b = mode_times(table, times, release, end)
+        healthy = healthy and switched_in_time(switched) and switched_in_time(switched_b)
         errors.append(error)
+        instants.append(instant)
         figures[f"error{index}_mv"] = 1e3 * error
-        figures[f"mode{index}_ns"] = 1e9 * switched if switched is not None else 1e9 * (stop - release)
+        figures[f"instant{index}_mv"] = 1e3 * instant
+        for name, value in (("mode", switched), ("modeb", switched_b)):
+            figures[f"{name}{index}_ns"] = 1e9 * (value if value is not None else stop - release)
     worst = max(errors, key=abs)
+    count = len(starts)
     figures = {
         "error_mv": 1e3 * worst if healthy else FAILED_ERROR_MV,
         "raw_error_mv": 1e3 * worst,
+        "instant_error_mv": 1e3 * max(instants, key=abs),
         "settled_mv": 1e3 * settled,
-        "mode_ns": max(figures[f"mode{index}_ns"] for index in range(1, len(starts) + 1)),
+        "mode_ns": max(figures[f"{name}{index}_ns"] for name in ("mode", "modeb") for index in range(1, count + 1)),
         "steer": steer,
         "healthy": 1.0 if healthy else 0.0,
         **figures,
         "vce_peak_v": extreme(table, "vce_", lambda a, b: a > b)[0],
+        **junction_figures(table),
     }
-    if any(name.startswith("vbc_") for name in table):
-        figures["vbc_peak_v"] = extreme(table, "vbc_", lambda a, b: a > b)[0]
     return figures
 
 

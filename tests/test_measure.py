@@ -85,9 +85,10 @@ def wake_record(tmp_path, error, mode_fall=650e-9, steer=0.3, release=100e-9):
     tau = 150e-9
     vdiff = [settled + error * math.exp(-(t - release - 1e-6) / tau) if t > release else 0.0 for t in times]
     normal = [0.0 if t < release + mode_fall else 1.8 for t in times]
-    columns = {"time": times, "pd": pd, "vdiff": vdiff, "normal": normal, "avdd": [1.8] * len(times),
-               "steer": [steer] * len(times), "vce_pair": [1.1] * len(times),
-               "vce_follower": [1.2 if t < 2e-6 else 1.45 for t in times]}
+    columns = {"time": times, "pd": pd, "vdiff": vdiff, "normal": normal, "normalb": [1.8 - v for v in normal],
+               "avdd": [1.8] * len(times), "steer": [steer] * len(times), "vce_pair": [1.1] * len(times),
+               "vce_follower": [1.2 if t < 2e-6 else 1.45 for t in times], "vbc_pair": [-0.1] * len(times),
+               "iin_p": [0.4e-6] * len(times), "iin_n": [0.4e-6] * len(times)}
     return write_table(tmp_path / "wake.dat", columns)
 
 
@@ -95,8 +96,26 @@ def wake_record(tmp_path, error, mode_fall=650e-9, steer=0.3, release=100e-9):
 def test_wake_error_has_its_sign_and_size(tmp_path, error):
     figures = wake.wake_figures(read_table(wake_record(tmp_path, error)))
     assert figures["error_mv"] == pytest.approx(1e3 * error, abs=0.02)
+    assert figures["instant_error_mv"] == pytest.approx(1e3 * error, abs=0.02)
     assert figures["settled_mv"] == pytest.approx(5.0, abs=0.02)
     assert figures["vce_peak_v"] == pytest.approx(1.45)
+
+
+def test_wake_error_is_the_worst_sample_after_the_wake_time():
+    # the output crosses its settled value exactly 1 us after release and leaves the 10 mV band 400 ns later
+    figures = wake.wake_figures(read_table(os.path.join(CASES, "wake_leaves_band.dat")), releases=1)
+    assert figures["instant_error_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["error_mv"] == pytest.approx(-15.0, abs=1e-6)
+    assert figures["raw_error_mv"] == pytest.approx(-15.0, abs=1e-6)
+    assert figures["settled_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["healthy"] == 1.0
+    assert abs(figures["error_mv"]) > 10
+
+
+def test_wake_leaves_the_pair_and_pin_peaks_to_the_record():
+    figures = wake.wake_figures(read_table(os.path.join(CASES, "wake_leaves_band.dat")), releases=1)
+    assert figures["vbc_peak_v"] == pytest.approx(0.45)
+    assert figures["iin_peak_ua"] == pytest.approx(80.0)
 
 
 def test_wake_fails_when_the_mode_node_stays_high(tmp_path):
@@ -116,25 +135,43 @@ def test_wake_fails_when_the_servo_is_pinned(tmp_path):
     assert figures["error_mv"] == wake.FAILED_ERROR_MV
 
 
-def two_release_record(tmp_path, errors, normal_after=(650e-9, 650e-9), steer=0.3):
-    """Releases at 0.1 us and 3 us, a real entry at 1.5 us, and the servo's mode node rising into normal mode."""
+BUMP_AT = 1.299e-6
+
+
+def bump(t, centre, height, width=100e-9):
+    """A triangle of the given height, centred at centre and width wide at its base."""
+    return height * max(0.0, 1 - abs(t - centre) / (0.5 * width))
+
+
+def two_release_record(tmp_path, errors, normal_after=(650e-9, 650e-9), steer=0.3, bumps=(0.0, 0.0),
+                       normalb_after=None, pins=(30e-6, -80e-6)):
+    """Releases at 0.1 us and 3 us, a real entry at 1.5 us, and the servo's mode nodes switching into normal mode.
+
+    Each release's output decays from its error at 1 us after release, and a bump 1.299 us after release may lift
+    it again. The input pins carry a pulse of the given current each, on 0.5 uA of base current, at the first release.
+    """
+    normalb_after = normalb_after or normal_after
     times = grid(8e-6, 2e-9)
     releases, entry = (0.101e-6, 3.001e-6), 1.501e-6
     settled, tau = -0.004, 150e-9
-    columns = {name: [] for name in ("time", "pd", "vdiff", "normal", "avdd", "steer", "vce_pair", "vbc_pair")}
+    names = ("time", "pd", "vdiff", "normal", "normalb", "avdd", "steer", "vce_pair", "vbc_pair", "iin_p", "iin_n")
+    columns = {name: [] for name in names}
     for t in times:
         index = 1 if t >= releases[1] else 0
         release = releases[index]
         active = t >= release and not (entry <= t < releases[1])
         columns["time"].append(t)
         columns["pd"].append(0.0 if active else 1.2)
-        tail = errors[index] * math.exp(-(t - release - 1e-6) / tau)
+        tail = errors[index] * math.exp(-(t - release - 1e-6) / tau) + bump(t, release + BUMP_AT, bumps[index])
         columns["vdiff"].append(settled + tail if active else 0.0)
         columns["normal"].append(1.8 if active and t - release > normal_after[index] else 0.0)
+        columns["normalb"].append(0.0 if active and t - release > normalb_after[index] else 1.8)
         columns["avdd"].append(1.8)
         columns["steer"].append(steer)
         columns["vce_pair"].append(1.3 if t < 1e-6 else 1.1)
         columns["vbc_pair"].append(0.25 if index else 0.4 if t < 0.3e-6 else 0.1)
+        columns["iin_p"].append(0.5e-6 + bump(t, releases[0] + 29e-9, pins[0], 40e-9))
+        columns["iin_n"].append(0.5e-6 + bump(t, releases[0] + 39e-9, pins[1], 40e-9))
     return write_table(tmp_path / "wake.dat", columns)
 
 
@@ -150,18 +187,55 @@ def test_wake_takes_the_worse_release_in_either_order(tmp_path, errors):
     assert figures["vbc_peak_v"] == pytest.approx(0.4)
 
 
-def test_wake_reads_the_servo_mode_node_rising(tmp_path):
+@pytest.mark.parametrize("bumps", [(-0.012, 0.006), (0.006, -0.012)])
+def test_wake_takes_a_late_excursion_of_either_release(tmp_path, bumps):
+    path = two_release_record(tmp_path, (0.001, 0.001), bumps=bumps)
+    figures = wake.wake_figures(read_table(path), releases=2)
+    # each excursion adds to the tail of 1 mV decayed over 299 ns
+    tail = 1e3 * 0.001 * math.exp(-299e-9 / 150e-9)
+    assert figures["error_mv"] == pytest.approx(-12.0 + tail, abs=0.05)
+    assert figures["error1_mv"] == pytest.approx(1e3 * bumps[0] + tail, abs=0.05)
+    assert figures["error2_mv"] == pytest.approx(1e3 * bumps[1] + tail, abs=0.05)
+    assert figures["instant_error_mv"] == pytest.approx(1.0, abs=0.02)
+
+
+@pytest.mark.parametrize("pins, peak", [((30e-6, -80e-6), 79.5), ((-80e-6, 30e-6), 79.5), ((90e-6, 20e-6), 90.5),
+                                        ((20e-6, 90e-6), 90.5)])
+def test_wake_input_current_peak_of_either_pin_and_sign(tmp_path, pins, peak):
+    figures = wake.wake_figures(read_table(two_release_record(tmp_path, (0.001, 0.001), pins=pins)), releases=2)
+    assert figures["iin_peak_ua"] == pytest.approx(peak, abs=0.01)
+
+
+def test_wake_reads_both_servo_mode_nodes_switching(tmp_path):
     figures = wake.wake_figures(read_table(two_release_record(tmp_path, (0.001, 0.001))), releases=2)
     assert figures["healthy"] == 1.0
-    assert figures["mode1_ns"] == pytest.approx(652, abs=3)
-    assert figures["mode2_ns"] == pytest.approx(652, abs=3)
+    for name in ("mode1_ns", "mode2_ns", "modeb1_ns", "modeb2_ns"):
+        assert figures[name] == pytest.approx(652, abs=3)
 
 
 def test_wake_fails_when_the_mode_sense_is_inverted(tmp_path):
     table = read_table(two_release_record(tmp_path, (0.001, 0.001)))
     active = [pd < 0.6 for pd in table["pd"]]
     table["normal"] = [1.8 - v if on else v for v, on in zip(table["normal"], active)]
+    table["normalb"] = [1.8 - v if on else v for v, on in zip(table["normalb"], active)]
     figures = wake.wake_figures(table, releases=2)
+    assert figures["error_mv"] == wake.FAILED_ERROR_MV
+
+
+@pytest.mark.parametrize("node", ["normal", "normalb"])
+@pytest.mark.parametrize("level", ["normal", "fast", "inverted"])
+def test_wake_fails_when_one_mode_node_is_wrong(tmp_path, node, level):
+    table = read_table(two_release_record(tmp_path, (0.001, 0.001)))
+    active = [pd < 0.6 for pd in table["pd"]]
+    normal_level = 1.8 if node == "normal" else 0.0
+    if level == "normal":
+        table[node] = [normal_level] * len(active)
+    elif level == "fast":
+        table[node] = [1.8 - normal_level] * len(active)
+    else:
+        table[node] = [1.8 - v if on else v for v, on in zip(table[node], active)]
+    figures = wake.wake_figures(table, releases=2)
+    assert figures["healthy"] == 0.0
     assert figures["error_mv"] == wake.FAILED_ERROR_MV
 
 
@@ -171,6 +245,13 @@ def test_wake_fails_when_either_release_stays_in_fast_mode(tmp_path, normal_afte
     figures = wake.wake_figures(read_table(path), releases=2)
     assert figures["error_mv"] == wake.FAILED_ERROR_MV
     assert figures["raw_error_mv"] == pytest.approx(1.0, abs=0.02)
+
+
+@pytest.mark.parametrize("normalb_after", [(650e-9, 750e-9), (400e-9, 650e-9)])
+def test_wake_fails_when_the_second_mode_node_switches_out_of_time(tmp_path, normalb_after):
+    path = two_release_record(tmp_path, (0.001, 0.001), normalb_after=normalb_after)
+    figures = wake.wake_figures(read_table(path), releases=2)
+    assert figures["error_mv"] == wake.FAILED_ERROR_MV
 
 
 def test_wake_refuses_a_missing_release(tmp_path):
@@ -186,12 +267,42 @@ def test_wake_refuses_a_record_without_release(tmp_path):
     assert wake.main([path]) == 1
 
 
+def test_wake_refuses_a_release_shorter_than_its_wake_time(tmp_path):
+    table = read_table(two_release_record(tmp_path, (0.001, 0.001)))
+    table["pd"] = [1.2 if 0.9e-6 <= t < 3.001e-6 else v for t, v in zip(table["time"], table["pd"])]
+    with pytest.raises(MeasureError):
+        wake.wake_figures(table, releases=2)
+
+
+@pytest.mark.parametrize("missing", ["normalb", "normal", "iin_", "vbc_", "vce_"])
+def test_wake_refuses_a_record_without_a_column(tmp_path, missing):
+    table = read_table(two_release_record(tmp_path, (0.001, 0.001)))
+    for name in [name for name in table if name == missing or missing.endswith("_") and name.startswith(missing)]:
+        del table[name]
+    with pytest.raises(MeasureError):
+        wake.wake_figures(table, releases=2)
+
+
+def test_wake_refuses_a_garbled_record(tmp_path):
+    path = two_release_record(tmp_path, (0.001, 0.001))
+    with open(path) as handle:
+        lines = handle.readlines()
+    fields = lines[500].split()
+    lines[500] = " ".join(fields[:2] + ["x"] + fields[3:]) + "\n"
+    with open(path, "w") as handle:
+        handle.writelines(lines)
+    assert wake.main([path, "--releases", "2"]) == 1
+
+
 # function bench figures
 
-def function_record(tmp_path, gains_db, settle=(120e-9, 180e-9), mode_fall=650e-9):
+def function_record(tmp_path, gains_db, settle=(120e-9, 180e-9), mode_fall=650e-9, vbc=(0.2, 0.5),
+                    pins=(-40e-6, 10e-6)):
     times = grid(6e-6, 1e-9)
     releases = [0.1e-6, 3.1e-6]
-    columns = {name: [] for name in ("time", "pd", "vin", "vdiff", "vcm", "normal", "avdd", "steer", "vce_pair")}
+    names = ("time", "pd", "vin", "vdiff", "vcm", "normal", "normalb", "avdd", "steer", "vce_pair", "vbc_pairp",
+             "vbc_pairn", "iin_p", "iin_n")
+    columns = {name: [] for name in names}
     for t in times:
         index = 0 if t < 3.0e-6 else 1
         release = releases[index]
@@ -203,9 +314,15 @@ def function_record(tmp_path, gains_db, settle=(120e-9, 180e-9), mode_fall=650e-
         columns["vdiff"].append(tone * 10 ** (gains_db[index] / 20) if active else 0.0)
         columns["vcm"].append(1.28 if active and t - release > settle[index] else 0.6)
         columns["normal"].append(1.8 if active and t - release > mode_fall else 0.0)
+        columns["normalb"].append(0.0 if active and t - release > mode_fall else 1.8)
         columns["avdd"].append(1.8)
         columns["steer"].append(0.2)
         columns["vce_pair"].append(1.3 if index else 1.2)
+        # the pair's peaks at the entry at 3 us, the pins' at the second release
+        columns["vbc_pairp"].append(-0.1 + bump(t, 3.0e-6, vbc[0] + 0.1, 20e-9))
+        columns["vbc_pairn"].append(-0.1 + bump(t, 3.01e-6, vbc[1] + 0.1, 20e-9))
+        columns["iin_p"].append(bump(t, releases[1] + 20e-9, pins[0], 20e-9))
+        columns["iin_n"].append(bump(t, releases[1] + 30e-9, pins[1], 20e-9))
     return write_table(tmp_path / "function.dat", columns)
 
 
@@ -216,6 +333,22 @@ def test_function_gain_range_and_settling(tmp_path):
     assert figures["gain_range_db"] == pytest.approx(29.0, abs=0.02)
     assert figures["cm_settle_ns"] == pytest.approx(180.0, abs=2)
     assert figures["vce_peak_v"] == pytest.approx(1.3)
+    assert figures["healthy"] == 1.0
+
+
+@pytest.mark.parametrize("vbc, pins", [((0.2, 0.5), (-40e-6, 10e-6)), ((0.5, 0.2), (10e-6, -40e-6)),
+                                       ((0.5, 0.2), (40e-6, -10e-6))])
+def test_function_pair_and_pin_peaks_in_either_order(tmp_path, vbc, pins):
+    figures = function.function_figures(read_table(function_record(tmp_path, (21.0, -8.0), vbc=vbc, pins=pins)),
+                                        [63, 0])
+    assert figures["vbc_peak_v"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["iin_peak_ua"] == pytest.approx(40.0, abs=1e-3)
+
+
+def test_function_reverse_biased_pair_keeps_its_sign(tmp_path):
+    figures = function.function_figures(read_table(function_record(tmp_path, (21.0, -8.0), vbc=(-0.05, -0.08))),
+                                        [63, 0])
+    assert figures["vbc_peak_v"] == pytest.approx(-0.05, abs=1e-6)
 
 
 def test_function_takes_the_worst_settling_in_either_order(tmp_path):
@@ -250,12 +383,44 @@ def test_function_fails_when_the_mode_never_reaches_normal(tmp_path):
 def test_function_fails_when_the_mode_sense_is_inverted(tmp_path):
     table = read_table(function_record(tmp_path, (21.0, -8.0)))
     table["normal"] = [1.8 - v for v in table["normal"]]
+    table["normalb"] = [1.8 - v for v in table["normalb"]]
     assert function.function_figures(table, [63, 0])["gain_range_db"] == function.FAILED_RANGE_DB
+
+
+@pytest.mark.parametrize("level", [0.0, 1.8])
+def test_function_fails_when_the_second_mode_node_is_stuck(tmp_path, level):
+    table = read_table(function_record(tmp_path, (21.0, -8.0)))
+    table["normalb"] = [level] * len(table["time"])
+    figures = function.function_figures(table, [63, 0])
+    assert figures["gain_range_db"] == function.FAILED_RANGE_DB
+    assert figures["raw_gain_range_db"] == pytest.approx(29.0, abs=0.02)
+
+
+def test_function_fails_when_the_second_mode_node_alone_is_inverted(tmp_path):
+    table = read_table(function_record(tmp_path, (21.0, -8.0)))
+    table["normalb"] = [1.8 - v for v in table["normalb"]]
+    assert function.function_figures(table, [63, 0])["gain_range_db"] == function.FAILED_RANGE_DB
+
+
+@pytest.mark.parametrize("missing", ["normalb", "iin_", "vbc_"])
+def test_function_refuses_a_record_without_a_column(tmp_path, missing):
+    table = read_table(function_record(tmp_path, (21.0, -8.0)))
+    for name in [name for name in table if name == missing or missing.endswith("_") and name.startswith(missing)]:
+        del table[name]
+    with pytest.raises(MeasureError):
+        function.function_figures(table, [63, 0])
 
 
 def test_function_refuses_a_missing_release(tmp_path):
     path = function_record(tmp_path, (21.0, -8.0))
     assert function.main([path, "--codes", "63,0,32"]) == 1
+
+
+def test_function_refuses_a_garbled_record(tmp_path):
+    path = tmp_path / "function.dat"
+    path.write_text("time pd vin vdiff\n0 1.2 0 0\n1e-9 x 0 0\n")
+    assert function.main([str(path)]) == 1
+    assert function.main([str(tmp_path / "absent.dat")]) == 1
 
 
 # loop gain
