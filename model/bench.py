@@ -15,6 +15,8 @@ CLOCK = 50e6
 WAKE_TIME = 1e-6
 SOURCE_HALF = 50.0
 CORE_CODES = (63, 47, 31, 15, 5, 0)
+# the pair's noise is fitted at half the top tail and predicted at code 63, where it is compared
+NOISE_CODE = 31
 
 
 def emit(name, number):
@@ -108,7 +110,11 @@ class Model:
         return wake.two_pole_fit(frequencies, self.servo[mode][1], wake.crossover(frequencies, loops))
 
     def noise(self, groups, servo_noise):
-        """Input noise at 10 MHz and code 63, in V/rtHz, and its parts."""
+        """Input noise at 10 MHz and code 63, in V/rtHz, and its parts.
+
+        The core's .noise is taken at another code's tail. rb + re is fitted to the pair's share there, and the
+        rest of the core is carried over as output noise and referred to the input through the code-63 gain.
+        """
         core = self.core
         block_tail = core["noise_current"]
         block_gain = core["noise"]["onoise_spectrum"] / core["noise"]["inoise_spectrum"]
@@ -121,17 +127,24 @@ class Model:
         tail = self.tail[63]
         rin = self.input_resistance(tail)
         ic = self.collector_current(tail)
+        core_gain = abs(stage_gain(self.follower(tail), self.load(tail), rin, 0))
         load_resistance = (self.dc_value("load_top")(tail) - self.dc_value("collector")(tail)) / ic
         parts = {
             "pair": noise.pair_density(self.temp, base_resistance, ic, self.dc_value("base_current")(tail), rin,
                                        SOURCE_HALF),
             "load": noise.load_density(self.temp, load_resistance, rin),
             "servo": noise.current_density(servo_noise, rin),
-            "rest": groups["rest"] / block_gain ** 2,
+            "rest": groups["rest"] / core_gain ** 2,
         }
-        return noise.total(*parts.values()), parts, {"base_resistance": base_resistance,
-                                                      "load_resistance": load_resistance,
-                                                      "block_load": groups["load"] / block_gain ** 2}
+        block_model_gain = abs(stage_gain(self.follower(block_tail), self.load(block_tail), block_rin, 0))
+        block_drop = self.dc_value("load_top")(block_tail) - self.dc_value("collector")(block_tail)
+        return noise.total(*parts.values()), parts, {
+            "base_resistance": base_resistance,
+            "load_resistance": load_resistance,
+            "block_load": groups["load"] / block_gain ** 2,
+            "block_load_model": noise.load_density(self.temp, block_drop / block_ic, block_rin),
+            "block_gain_error": block_model_gain / block_gain - 1,
+        }
 
 
 def transistor_gain(macro, code):
@@ -173,7 +186,7 @@ def run(environment):
     bias = blocks.bias_dac(setting)
     dac = Dac(bias["codes"], bias["tail_voltages"], bias["tail_currents"])
     core_currents = [dac.current(code, 0.4) for code in CORE_CODES]
-    core = blocks.core(setting, bias, core_currents, core_currents[0])
+    core = blocks.core(setting, bias, core_currents, dac.current(NOISE_CODE, 0.4))
     model = Model(setting, bias, core)
     collector = model.dc_value("collector")(model.tail[63])
     output = model.dc_value("output")(model.tail[63])
@@ -255,7 +268,10 @@ def run(environment):
     figures.update({
         "model_en_nv": 1e9 * en,
         **{f"model_en_{name}_nv": 1e9 * math.sqrt(part) for name, part in parts.items()},
-        "core_en_load_nv": 1e9 * math.sqrt(extracted["block_load"]),
+        "core_en_load_fit_nv": 1e9 * math.sqrt(extracted["block_load"]),
+        "model_en_load_fit_nv": 1e9 * math.sqrt(extracted["block_load_model"]),
+        "model_noise_fit_code": NOISE_CODE,
+        "model_noise_gain_error_pct": 100 * extracted["block_gain_error"],
         "model_base_resistance_ohm": extracted["base_resistance"],
         "model_load_resistance_ohm": extracted["load_resistance"],
     })
@@ -275,6 +291,7 @@ def run(environment):
             "transistor_fhp_khz": transistor_corner(macro, "normal") / 1e3,
             "transistor_fhp_fast_khz": transistor_corner(macro, "fast") / 1e3,
             "transistor_en_nv": 1e9 * macro["noise"],
+            "noise_error_pct": 100 * (en / macro["noise"] - 1),
             **figures,
         }
     write_gains(setting.path("model_gain.csv"), model_db, transistor_db)

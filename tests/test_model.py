@@ -6,7 +6,7 @@ import numpy
 import pytest
 
 from model import blocks, gain, noise, offset, records, wake
-from model.bench import worst_difference, write_gains
+from model.bench import CORE_CODES, NOISE_CODE, worst_difference, write_gains
 from model.netlist import core_groups, subcircuits
 from model.spice import ModelError, failures, mismatch_header, read_values, render, run
 
@@ -184,6 +184,21 @@ def test_base_resistance_fit_recovers_its_value():
     assert noise.fit_base_resistance(27, measured, 260e-6, 0.33e-6, 107.0, 50.0) == pytest.approx(16.0, rel=1e-6)
     with pytest.raises(ModelError):
         noise.fit_base_resistance(27, measured / 10, 260e-6, 0.33e-6, 107.0, 50.0)
+
+
+def test_pair_noise_fitted_at_half_the_tail_predicts_the_top_code():
+    # 16 ohm of rb + re seen where each half carries 131 uA, then the pair at 262 uA
+    measured = noise.pair_density(27, 16.0, 131e-6, 0.16e-6, 205.0, 50.0)
+    fitted = noise.fit_base_resistance(27, measured, 131e-6, 0.16e-6, 205.0, 50.0)
+    predicted = noise.pair_density(27, fitted, 262e-6, 0.33e-6, 107.0, 50.0)
+    assert predicted == pytest.approx(noise.pair_density(27, 16.0, 262e-6, 0.33e-6, 107.0, 50.0), rel=1e-6)
+    # twice the base resistance at the top code alone moves the top code's noise by more than 10%
+    assert noise.pair_density(27, 32.0, 262e-6, 0.33e-6, 107.0, 50.0) > 1.1 * predicted
+
+
+def test_pair_noise_is_fitted_away_from_the_compared_code():
+    assert NOISE_CODE != 63
+    assert NOISE_CODE in CORE_CODES
 
 
 # offset
