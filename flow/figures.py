@@ -9,7 +9,10 @@ class FigureError(Exception):
     pass
 
 
-TIMING_KEYS = ("setup_slack_ns", "hold_slack_ns", "antenna_violations")
+TIMING_KEYS = ("setup_slack_ns", "hold_slack_ns", "antenna_violations", "timing_derate_early", "timing_derate_late")
+
+# the specification's 5% derate on both sides of every path
+DERATE = 0.05
 
 # OpenSTA reports a slack of about 1e30 where no path is constrained
 LARGEST_SLACK_NS = 1e6
@@ -51,6 +54,9 @@ def parse_timing(text, source="timing log"):
     for key in ("setup_slack_ns", "hold_slack_ns"):
         if abs(values[key]) >= LARGEST_SLACK_NS:
             raise FigureError(f"{source}: {key} is {values[key]:g}, so no path was timed")
+    early, late = values.pop("timing_derate_early"), values.pop("timing_derate_late")
+    if not (0 < early <= 1 - DERATE + 1e-9 and late >= 1 + DERATE - 1e-9):
+        raise FigureError(f"{source}: derate early {early:g} and late {late:g}, not {DERATE:.0%} or more")
     antennas = values["antenna_violations"]
     if antennas < 0 or antennas != int(antennas):
         raise FigureError(f"{source}: antenna_violations is {antennas:g}")

@@ -18,10 +18,11 @@ def read(name):
 
 
 ANNOTATED = "Found 0 unannotated drivers.\nFound 0 partially unannotated drivers.\n"
+DERATED = "timing_derate_early 0.95\ntiming_derate_late 1.05\n"
 
 
-def timing(setup, hold, antennas=0, annotation=ANNOTATED):
-    return f"{annotation}setup_slack_ns {setup}\nhold_slack_ns {hold}\nantenna_violations {antennas}\n"
+def timing(setup, hold, antennas=0, annotation=ANNOTATED, derate=DERATED):
+    return f"{annotation}setup_slack_ns {setup}\nhold_slack_ns {hold}\nantenna_violations {antennas}\n{derate}"
 
 
 # one corner's log
@@ -53,6 +54,26 @@ def test_garbled_timing_fails(text):
 def test_timing_without_routed_parasitics_fails(annotation):
     with pytest.raises(FigureError, match="parasitic"):
         figures.parse_timing(timing(1.0, 0.1, annotation=annotation))
+
+
+@pytest.mark.parametrize("derate", [
+    "", "timing_derate_early 0.95\n", "timing_derate_late 1.05\n", "timing_derate_early 1\ntiming_derate_late 1\n",
+    "timing_derate_early 0.98\ntiming_derate_late 1.05\n", "timing_derate_early 0.95\ntiming_derate_late 1.02\n",
+    "timing_derate_early 1.05\ntiming_derate_late 0.95\n", "timing_derate_early 0\ntiming_derate_late 1.05\n",
+    "timing_derate_early x\ntiming_derate_late 1.05\n", DERATED + DERATED])
+def test_timing_without_the_derate_fails(derate):
+    with pytest.raises(FigureError):
+        figures.parse_timing(timing(1.0, 0.1, derate=derate))
+
+
+def test_larger_derate_is_accepted():
+    values = figures.parse_timing(timing(1.0, 0.1, derate="timing_derate_early 0.9\ntiming_derate_late 1.1\n"))
+    assert values == {"setup_slack_ns": 1.0, "hold_slack_ns": 0.1, "antenna_violations": 0}
+
+
+def test_log_without_derate_fails():
+    with pytest.raises(FigureError, match="timing_derate"):
+        figures.parse_timing(read("flow_timing_no_derate.log"))
 
 
 # corners together
@@ -135,6 +156,16 @@ def test_command_fails_on_a_missing_report(tmp_path, capsys):
                            "--route-metrics", case("flow_route.json")])
     assert status == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("corner", ["slow", "fast"])
+def test_command_fails_without_figures_when_one_log_lacks_the_derate(capsys, corner):
+    logs = {"slow": case("flow_timing_slow.log"), "fast": case("flow_timing_fast.log")}
+    logs[corner] = case("flow_timing_no_derate.log")
+    status = figures.main(["--timing", "slow=" + logs["slow"], "fast=" + logs["fast"], "--drc",
+                           case("flow_route_drc.rpt"), "--route-metrics", case("flow_route.json")])
+    assert status == 1
+    assert "=" not in capsys.readouterr().out
 
 
 def test_command_fails_on_a_corner_given_twice():
