@@ -143,8 +143,10 @@ schematic. The corners are typ (tt, 1.8 V, 27 C), slow_hot (ss, 1.7 V, 125 C), f
 process corner and dvdd at 1.2, 1.08, 1.32 and 1.08 V. The power-down rows are taken at 125 C at
 every corner. Limits marked own are the project's rows, and stretch rows gate nothing. The ss,
 1.9 V, -40 C corner gives 1.297 V up to 3 dB of compression and 1.397 V under the overdrive burst.
-The model also gives 3.90 mV of output offset at 3 sigma, 1.816 nV/rtHz of noise and a 93.5 kHz
-high-pass corner at typ, beside the transistors' 4.24 mV, 1.816 nV/rtHz and 93.5 kHz.
+The model also gives 3.90 mV of output offset at 3 sigma and a 93.5 kHz high-pass corner at typ,
+beside the transistors' 4.24 mV and 93.5 kHz. The model's pair noise is fitted to the core's
+.noise at code 31 and predicts 1.818 nV/rtHz at code 63, beside the transistors' 1.816 nV/rtHz
+(``signoff sim signoff/pga.toml model --corner typ`` on commit e939d88).
 
 .. list-table::
    :header-rows: 1

@@ -42,6 +42,15 @@ Common-mode loop margin of 55 degrees at code 0
 Followers at 0.325 mA instead of 0.35 mA
    The sinks sit at a lower VDS than the bias diode. The sinks went from 44 to 48 units.
 
+Pair saturated at every release and entry, not mended
+   nb_dac charges before the pass device lifts vtop, so at each release the pair saturates and
+   the tail flows out of the input pins. The function bench reads 0.865 V of base-collector
+   forward bias and 45.1 uA a pin at typ, and 0.969 V and 225 uA at fast_cold (``signoff sim
+   signoff/pga.toml function`` at each corner). The wake and function benches now print both
+   peaks through every entry and release, against own rows of 0.3 V and 50 uA, which fail until
+   the tail is released last and cut first as the architecture's section "Revision after the
+   drawn core" plans.
+
 Follower feed
 -------------
 
@@ -178,6 +187,11 @@ Power-down dvdd current above the plan's budget at ff
    and the gate cell's clock pin at 0.84 uA. Port buffers were removed from the flow (DONT_BUFFER_PORTS), which
    saved two cells. The whole power-down row is met at 1.85 uA against 2 uA.
 
+Flow figures did not require the derate
+   Nothing in the timing logs showed the 5% derate, so a timing script that lost it would still
+   have printed its slack. flow/timing.tcl prints the derate that it sets, and flow/figures.py
+   fails on a log without it or with less than 5% on either side.
+
 Benches and measurement
 -----------------------
 
@@ -272,3 +286,30 @@ Wake run of 81 s of CPU
    The global reltol of 1e-4 with a 10 ns step limit cost 14 ms a time point over 5,900 points.
    With the default reltol and a 20 ns limit a run takes 22 s and its figures move by under
    1 uV.
+
+Wake figure read at one instant
+   The wake figure was the output 1 us after each release, so an output that passed through the
+   band then and left it later passed. It is now the sample farthest from the settled value from
+   1 us after each release to the end of that release's window, and a test record that crosses
+   its settled value at 1 us and is 15 mV off 400 ns later fails the 10 mV row. At typ the worse
+   of two samples went from 0.064 mV to 0.101 mV (``signoff sim signoff/pga.toml wake --corner
+   typ --samples 2``).
+
+Mode check read one of the servo's two mode nodes
+   Only dummy1, the servo's inverter of fsh, was read, so a fault on fshb alone went unseen.
+   dummy2, the inverter of fshb, must now also reach its normal-mode level (low) between 500 and
+   700 ns after each release and stay there to the end of the window.
+
+Model noise fitted where it was compared
+   rb + re of the pair was fitted to the core's .noise at code 63, so the model's noise there
+   matched the transistors' by construction. The core's .noise is now taken at code 31, and the
+   model predicts 1.818 nV/rtHz at code 63 against the transistors' 1.816 nV/rtHz at typ
+   (``signoff sim signoff/pga.toml model --corner typ``).
+
+Servo filter fault caught only by a transistor row
+   The planted servo filter fault failed hp_corner, a row of the transistors, so no row showed
+   that it moved the model. The model's corner has a row of its own (model_hp_corner), which the
+   fault names. With the fault the model reads 287.7 kHz and the transistors 288.7 kHz at typ,
+   against 93.5 kHz without it (the model bench at typ on a copy with the fault's patch applied,
+   and on the clean tree). The fault's note said that the corner rose tenfold, and now says
+   threefold.

@@ -9,6 +9,7 @@ import sys
 import numpy
 
 from model import blocks
+from model.bench import NOISE_CODE
 from model.gain import CODES
 from model.spice import ModelError
 
@@ -117,7 +118,7 @@ block                  simulation                                        paramet
 pga_bias, pga_dac      dc sweep of every code at three tail voltages,    tail current per code and tail voltage,
                        release from power-down                           bias line voltages, line settling time
 pga_core               dc sweep and 10 MHz ac at six tail currents,      tail voltage, base current, pair ideality
-                       collector injection, .noise at code 63,           and series resistance, collector load,
+                       collector injection, .noise at code {noise_code},           and series resistance, collector load,
                        {samples} mismatch instances                             follower gain, rb + re, raw offset
 pga_servo              ac with the collectors held in both modes,        transconductance, two time constants a
                        .noise, transient of {samples} mismatch instances        mode, output admittance, noise current,
@@ -137,8 +138,10 @@ and base resistance over beta) are fitted to the core's gain at its six tail cur
 The output offset is (vraw + T0 vservo) / (1 + T0), with vraw the core's output offset without the servo,
 vservo the servo's own input offset and T0 its loop gain at dc. The input noise at 10 MHz and code 63 sums the
 pair (4kT (rb + re), collector and base shot noise), the loads (4kT / RL through rin), the servo's collector
-noise current through rin, and the rest of the core (followers and common-mode loop) as the core simulates it.
-rb + re is fitted to the pair's own share of the core's noise.
+noise current through rin, and the rest of the core (followers and common-mode loop). The core's .noise is
+taken at the tail of code {noise_code} rather than at code 63, where the model is compared with the transistors. rb + re is
+fitted to the pair's own share of that noise, and the rest of the core's output noise is referred to the input
+through the core's gain at code 63.
 
 For wake-up the servo is a loop of two filter states, with time constants fitted to its transconductance up to
 the loop's crossover in each mode. The filters start discharged when the bias lines have settled, and fast mode
@@ -159,7 +162,7 @@ def document(model_runs, check_runs, model_command, check_command, failures, rev
         f"The model runs were ``{model_command}`` with MODEL_BLOCKS_ONLY=1, and the checks "
         f"``{check_command}``.",
         "",
-        MODEL.format(samples=blocks.SAMPLES, count=blocks.sequencer_count()),
+        MODEL.format(samples=blocks.SAMPLES, count=blocks.sequencer_count(), noise_code=NOISE_CODE),
     ]
     if failures:
         lines += ["Failed runs", "-----------", ""]
