@@ -3,7 +3,7 @@ Model records
 
 These records come from the Python model of the macro at the typical process and 1.8 V. They are too long for CI. The transistor-level macro is run beside the model at a few temperatures as a check on it.
 
-This file is written by ``make model-records`` (model/records.py) at commit 7997cc59a5bf. The model runs were ``signoff sim signoff/pga.toml model --corner typ --at temp=-40,-25,0,27,50,85,105,125 -j 2 --out build/model_records/model`` with MODEL_BLOCKS_ONLY=1, and the checks ``signoff sim signoff/pga.toml model --corner typ --at temp=-40,27,125 -j 2 --out build/model_records/check``.
+This file is written by ``make model-records`` (model/records.py) at commit 89639aee4aea. The model runs were ``signoff sim signoff/pga.toml model --corner typ --at temp=-40,-25,0,27,50,85,105,125 -j 2 --out build/model_records/model`` with MODEL_BLOCKS_ONLY=1, and the checks ``signoff sim signoff/pga.toml model --corner typ --at temp=-40,27,125 -j 2 --out build/model_records/check``.
 
 The model
 ---------
@@ -17,7 +17,7 @@ block                  simulation                                        paramet
 pga_bias, pga_dac      dc sweep of every code at three tail voltages,    tail current per code and tail voltage,
                        release from power-down                           bias line voltages, line settling time
 pga_core               dc sweep and 10 MHz ac at six tail currents,      tail voltage, base current, pair ideality
-                       collector injection, .noise at code 63,           and series resistance, collector load,
+                       collector injection, .noise at code 31,           and series resistance, collector load,
                        16 mismatch instances                             follower gain, rb + re, raw offset
 pga_servo              ac with the collectors held in both modes,        transconductance, two time constants a
                        .noise, transient of 16 mismatch instances        mode, output admittance, noise current,
@@ -37,8 +37,10 @@ and base resistance over beta) are fitted to the core's gain at its six tail cur
 The output offset is (vraw + T0 vservo) / (1 + T0), with vraw the core's output offset without the servo,
 vservo the servo's own input offset and T0 its loop gain at dc. The input noise at 10 MHz and code 63 sums the
 pair (4kT (rb + re), collector and base shot noise), the loads (4kT / RL through rin), the servo's collector
-noise current through rin, and the rest of the core (followers and common-mode loop) as the core simulates it.
-rb + re is fitted to the pair's own share of the core's noise.
+noise current through rin, and the rest of the core (followers and common-mode loop). The core's .noise is
+taken at the tail of code 31 rather than at code 63, where the model is compared with the transistors. rb + re is
+fitted to the pair's own share of that noise, and the rest of the core's output noise is referred to the input
+through the core's gain at code 63.
 
 For wake-up the servo is a loop of two filter states, with time constants fitted to its transconductance up to
 the loop's crossover in each mode. The filters start discharged when the bias lines have settled, and fast mode
@@ -218,7 +220,7 @@ Largest gain difference over the 64 codes between the model and the whole macro,
 ===============  ===============  =======  =====================  ==========================  ==================  =======================  =================  ========================
 temperature (C)  gain error (dB)  at code  model noise (nV/rtHz)  transistor noise (nV/rtHz)  model corner (kHz)  transistor corner (kHz)  model offset (mV)  model wake-up error (mV)
 ===============  ===============  =======  =====================  ==========================  ==================  =======================  =================  ========================
--40              0.028            63       1.441                  1.440                       96.3                96.5                     3.50               0.078
-27               0.015            1        1.816                  1.816                       93.5                93.5                     3.90               0.061
-125              0.061            0        2.380                  2.382                       90.6                90.5                     4.65               0.044
+-40              0.028            63       1.443                  1.440                       96.3                96.5                     3.50               0.078
+27               0.015            1        1.818                  1.816                       93.5                93.5                     3.90               0.061
+125              0.061            0        2.381                  2.382                       90.6                90.5                     4.65               0.044
 ===============  ===============  =======  =====================  ==========================  ==================  =======================  =================  ========================
