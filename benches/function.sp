@@ -1,8 +1,7 @@
 function bench: two releases, codes 63 then 0, each counted by the sequencer and followed by a 10 MHz tone
-.param inac=0 tonea=0.9u toneb=3.1u tonec=4.3u codea=63 codeb=0 tcode=3.3u vamp=8m ftone=10Meg nclk=300
+.param inac=0 tonea=0.9u toneb=3.1u tonec=4.3u codea=63 codeb=0 tcode=3.3u vamp=8m ftone=10Meg
 .include benches/include/sources.spice
 .include benches/include/code.spice
-.include benches/include/clock.spice
 .include build/pga.spice
 .include build/pga_seq.spice
 
@@ -11,14 +10,22 @@ function bench: two releases, codes 63 then 0, each counted by the sequencer and
 Vpds pds 0 pwl(0 {vdig} 100.3n {vdig} 100.5n 0 3.1003u 0 3.1005u {vdig} 3.5003u {vdig} 3.5005u 0)
 Rpd pds pd 100
 
+* 50 MHz clock in two bursts, each from two cycles before a release until one edge after its count,
+* because the gated sequencer does not use the clock in between
+Vclka clka 0 pulse(0 {vdig} 60n 0.2n 0.2n 9.8n 20n 36)
+Vclkb clks clka pulse(0 {vdig} 3.46u 0.2n 0.2n 9.8n 20n 36)
+Rclk clks clk 100
+
 xdut avdd dvdd 0 inp inn outp outn iref clk pd g0 g1 g2 g3 g4 g5 pga
 
 .control
 set wr_singlescale
 set wr_vecnames
 option method=gear
+* trtol back to the analog default of 7, which the sequencer's bridges would lower to 1
+set xtrtol=7
 save v(pd) v(sp) v(sn) v(inp) v(inn) v(outp) v(outn) v(avdd) v(xdut.xamp.fsh) v(xdut.xamp.xservo.dummy1)
-+ v(xdut.xamp.xservo.dummy2) v(xdut.xamp.cp) v(xdut.xamp.cn) v(xdut.xamp.tail) v(xdut.xamp.feed)
++ v(xdut.xamp.xservo.dummy2) v(xdut.xamp.cp) v(xdut.xamp.cn) v(xdut.xamp.tail) v(xdut.feed)
 + v(xdut.xamp.xservo.srcp) v(xdut.xamp.xservo.srcn) v(xdut.xamp.xservo.tail)
 tran 0.5n 6.5u 0 2n
 let pd = v(pd)
@@ -33,8 +40,8 @@ let avdd = v(avdd)
 let steer = (v(xdut.xamp.xservo.srcp) - v(xdut.xamp.xservo.srcn)) / (v(xdut.xamp.xservo.srcp) + v(xdut.xamp.xservo.srcn) - 2 * v(xdut.xamp.xservo.tail))
 let vce_pairp = v(xdut.xamp.cp) - v(xdut.xamp.tail)
 let vce_pairn = v(xdut.xamp.cn) - v(xdut.xamp.tail)
-let vce_followp = v(xdut.xamp.feed) - v(outp)
-let vce_follown = v(xdut.xamp.feed) - v(outn)
+let vce_followp = v(xdut.feed) - v(outp)
+let vce_follown = v(xdut.feed) - v(outn)
 let vbc_pairp = v(inn) - v(xdut.xamp.cp)
 let vbc_pairn = v(inp) - v(xdut.xamp.cn)
 * current into each input pin through the 50 ohm source resistors Rsp and Rsn

@@ -10,10 +10,10 @@ wake bench: settling from 1 us after each of two power-down releases to the next
 Vpds pds 0 pwl(0 {vdig} 100.3n {vdig} 100.5n 0 1.5003u 0 1.5005u {vdig} 3.0003u {vdig} 3.0005u 0)
 Rpd pds pd 100
 
-* 50 MHz clock in two bursts of 45 cycles, each from before a release until its count is done, because
-* the gated sequencer does not use the clock in between
-Vclka clka 0 pulse(0 {vdig} 0 0.2n 0.2n 9.8n 20n 45)
-Vclkb clks clka pulse(0 {vdig} 2.9u 0.2n 0.2n 9.8n 20n 45)
+* 50 MHz clock in two bursts, each from two cycles before a release until one edge after its count,
+* because the gated sequencer does not use the clock in between
+Vclka clka 0 pulse(0 {vdig} 60n 0.2n 0.2n 9.8n 20n 36)
+Vclkb clks clka pulse(0 {vdig} 2.96u 0.2n 0.2n 9.8n 20n 36)
 Rclk clks clk 100
 
 xdut avdd dvdd 0 inp inn outp outn iref clk pd g0 g1 g2 g3 g4 g5 pga
@@ -22,11 +22,14 @@ xdut avdd dvdd 0 inp inn outp outn iref clk pd g0 g1 g2 g3 g4 g5 pga
 set wr_singlescale
 set wr_vecnames
 option method=gear
+* trtol back to the analog default of 7, which the sequencer's bridges would lower to 1
+set xtrtol=7
 save v(pd) v(sp) v(sn) v(inp) v(inn) v(outp) v(outn) v(avdd) v(xdut.xamp.xservo.dummy1)
-+ v(xdut.xamp.xservo.dummy2) v(xdut.xamp.cp) v(xdut.xamp.cn) v(xdut.xamp.tail) v(xdut.xamp.feed)
++ v(xdut.xamp.xservo.dummy2) v(xdut.xamp.cp) v(xdut.xamp.cn) v(xdut.xamp.tail) v(xdut.feed)
 + v(xdut.xamp.xservo.srcp) v(xdut.xamp.xservo.srcn) v(xdut.xamp.xservo.tail)
-* 12 us past the second switch-back covers four normal-mode time constants down to a 53 kHz corner
-tran 2n 16u 0 20n
+* 12 us past the second switch-back covers four normal-mode time constants down to a 53 kHz corner,
+* and steps of 50 ns at most follow that decay
+tran 2n 16u 0 50n
 let pd = v(pd)
 let vdiff = v(outp) - v(outn)
 * the servo's own inverters of fsh and fshb, high and low in normal mode
@@ -36,8 +39,8 @@ let avdd = v(avdd)
 let steer = (v(xdut.xamp.xservo.srcp) - v(xdut.xamp.xservo.srcn)) / (v(xdut.xamp.xservo.srcp) + v(xdut.xamp.xservo.srcn) - 2 * v(xdut.xamp.xservo.tail))
 let vce_pairp = v(xdut.xamp.cp) - v(xdut.xamp.tail)
 let vce_pairn = v(xdut.xamp.cn) - v(xdut.xamp.tail)
-let vce_followp = v(xdut.xamp.feed) - v(outp)
-let vce_follown = v(xdut.xamp.feed) - v(outn)
+let vce_followp = v(xdut.feed) - v(outp)
+let vce_follown = v(xdut.feed) - v(outn)
 let vbc_pairp = v(inn) - v(xdut.xamp.cp)
 let vbc_pairn = v(inp) - v(xdut.xamp.cn)
 * current into each input pin through the 50 ohm source resistors Rsp and Rsn
