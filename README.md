@@ -27,7 +27,8 @@ clips. Switches, mirrors and the servo use sg13_hv MOS.
                                │ pga_servo: two low-     │◄───────│ pga_seq      │◄── clk, pd
                                │ passes, preamp, Gm      │ pga_ls │ (dvdd)       │
                                └─────────────────────────┘        └──────────────┘
-  pga_core is pga_gain and pga_buf in one drawn cell; pga joins its vtop and vload pins
+  pga_core is pga_gain and pga_buf in one drawn cell; pga joins its vtop and vload pins,
+  and its feed_drain and feed pins
 ```
 
 ## Pins
@@ -119,27 +120,41 @@ differential output. It is made by scripts/plot_wake.py from that bench's record
 ## Drawn core
 
 pga_core (pga_gain and pga_buf) is drawn by layout/pga_core.py from the kit's PCells and measures
-291.6 um by 31.2 um (9096 um2). The sixteen pair instances sit in two rows, ABBAABBA over
-BAABBAAB, with a dummy at each end and one substrate guard ring. The load segments are
-cross-coupled beside the pair with dummies, and the collector wires of the two sides are mirror
-images. The followers and their sinks are mirrored about the same axis with interdigitated sink
-units, the error amplifier's pair and mirror are ABBA, and the follower-feed regulator, the
-Miller capacitor and the pass device sit at the avdd end, away from the pair. The core passes
-DRC, LVS and extraction in `signoff run signoff/pga_core.toml`, whose planted fault (a pair
-instance drawn on the wrong side) fails LVS.
+292.2 um by 35.4 um (10342 um2). The sixteen pair instances sit in two rows, ABBAABBA over
+BAABBAAB, with a dummy at each end and one substrate guard ring. The script checks that order
+before it draws (the rows complementary column by column, each row's active part a palindrome,
+eight instances a side), because LVS merges the instances of a side and cannot see it. The load
+segments are cross-coupled beside the pair with dummies, and the collector wires of the two sides
+are mirror images. The followers and their sinks are mirrored about the same axis with
+interdigitated sink units, the error amplifier's pair and mirror are ABBA, and the follower-feed
+regulator, the Miller capacitor and the pass device sit at the avdd end, away from the pair.
+
+avdd reaches the pass device and the feed regulator on a 3 um Metal5 strap with via arrays, and
+its pin sits at the pass device's end. The reference resistor's top is a Kelvin tap on the pass
+device's source buses, vss returns on a Metal5 strap to a pin at the bias units, and the load,
+feed, emitter and collector paths have via arrays. Metal and vias are sized from the kit's
+current densities (1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.4 mA a via cut). With wire
+resistance extracted as well, the pass device keeps 0.1760 V at fast_cold and code 63 against
+0.1818 V with capacitance only (make rc-headroom, doc/verification.rst).
+
+The core passes DRC, LVS and extraction in `signoff run signoff/pga_core.toml`. Its planted
+fault (a pair instance typed on the wrong side) is refused by the script's order check before
+LVS. The core brings out vtop and vload, and feed_drain and feed, so that the stab bench can
+break the common-mode loop and the follower feed loop between pins that pga joins.
 
 | net | extracted wiring capacitance (fF) |
 | --- | --- |
-| cp, cn | 18.3, 18.3 |
-| outp, outn | 21.4, 21.9 |
-| vtop | 56.0 |
-| feed | 49.7 |
+| cp, cn | 18.61, 18.65 |
+| outp, outn | 22.2, 22.6 |
+| vtop | 59.2 |
+| feed, feed_drain | 51.2, 11.0 |
 | tail | 18.3 |
 
-The capacitances are the sums of the coupling capacitors on each net in the extracted netlist of
-`signoff run signoff/pga_core.toml` (build/signoff/pga_core/netlists/pga_core.spice) of this
-revision. Most of vtop's is the pass device's own drain straps against its source and gate.
-doc/pga_core_layout.png is made from the GDS by scripts/plot_layout.py.
+The capacitances are the sums of the coupling capacitors on each net in the netlist that
+`signoff run signoff/pga_core.toml` extracted at commit 7328b3c. The collectors' figures are also
+rows of the core's configuration (the wiring bench). Most of vtop's is the pass device's own drain
+straps against its source and gate. doc/pga_core_layout.png is made from the GDS by
+scripts/plot_layout.py.
 
 ## Sign-off
 
