@@ -290,6 +290,32 @@ Headroom sweep of 6 minutes a corner, not mended
    corners with every edge arrangement tried (2 ns and 5 ns edges, binary and Gray order). The
    DC sweep is kept.
 
+Headroom sweep replaced by a code-stepped transient
+   Sweeps in which one input alone toggled showed the cause. Toggling the fast pin, whose level
+   shifter drives only servo switches, cost about 50 Newton iterations a step. Toggling g0 cost
+   about 790 a step with gmin stepping at every step, and so did g0's DAC switch gates driven
+   straight to full swing in a scratch deck without their level shifter, while the same gates ramped in 0.3 V
+   steps converged in about 35 a step and a 1% step of the reference current in one or two.
+   Newton from the previous code therefore fails whenever a level shifter flips and moves the DAC
+   switch gates by a full swing, and ngspice's dynamic gmin stepping then restarts from zero node
+   voltages, so every code costs a whole operating point however the bits are ordered or ramped.
+   The bench now takes the operating point at code 0, steps the code every 500 ns with 0.2 ns
+   bit edges in normal mode, reads each code at the end of its step, and takes the power-down
+   row from an operating point of its own. Bit edges of 20 ns stopped the transient at the
+   first edge, and a release from power-down inside the transient stopped it at slow_hot, both
+   with timestep too small on a pair npn13G2. The table gives CPU user time from signoff sim runs
+   of the two benches, where the DC sweep at fast_cold and slow_cold ran as the deck that signoff
+   sim writes, by itself. Every code agrees within 0.13 mV, and the power-down point differs most.
+
+   ==========  ==========  ==========  ===================  ===================
+   Corner      DC sweep    Transient   vce_max_v, DC / tr   vds_pass_v, DC / tr
+   ==========  ==========  ==========  ===================  ===================
+   typ         300 s       114 s       0.950679 / 0.950679  0.187810 / 0.187809
+   slow_hot    392 s       107 s       0.893097 / 0.893098  0.192744 / 0.192744
+   fast_cold   376 s       120 s       1.093261 / 1.093261  0.181772 / 0.181772
+   slow_cold   341 s       119 s       1.029685 / 1.029685  0.203447 / 0.203445
+   ==========  ==========  ==========  ===================  ===================
+
 Offset draw with no operating point at fast_cold
    Sample 245 of the 300-sample offset run at fast_cold found no operating point: the npn13G2
    self-heating limit reported NaN, and gmin stepping, source stepping and the transient
