@@ -291,11 +291,12 @@ Headroom sweep of 6 minutes a corner, not mended
    DC sweep is kept.
 
 Headroom sweep replaced by a code-stepped transient
-   Sweeps in which one input alone toggled showed the cause. Toggling the fast pin, whose level
-   shifter drives only servo switches, cost about 50 Newton iterations a step. Toggling g0 cost
-   about 790 a step with gmin stepping at every step, and so did g0's DAC switch gates driven
-   straight to full swing in a scratch deck without their level shifter, while the same gates ramped in 0.3 V
-   steps converged in about 35 a step and a 1% step of the reference current in one or two.
+   Sweeps at typ in which one input alone toggled showed the cause. Toggling the fast pin, whose
+   level shifter drives only servo switches, cost about 50 Newton iterations a step. Toggling g0
+   cost about 790 a step with gmin stepping at every step. In a scratch deck that drove g0's DAC
+   switch gates straight to full swing, without their level shifter, half the steps still needed
+   gmin stepping, while the same gates ramped in 0.3 V steps converged in about 35 iterations a
+   step, and a 1% step of the reference current in one or two.
    Newton from the previous code therefore fails whenever a level shifter flips and moves the DAC
    switch gates by a full swing, and ngspice's dynamic gmin stepping then restarts from zero node
    voltages, so every code costs a whole operating point however the bits are ordered or ramped.
@@ -303,18 +304,23 @@ Headroom sweep replaced by a code-stepped transient
    bit edges in normal mode, reads each code at the end of its step, and takes the power-down
    row from an operating point of its own. Bit edges of 20 ns stopped the transient at the
    first edge, and a release from power-down inside the transient stopped it at slow_hot, both
-   with timestep too small on a pair npn13G2. The table gives CPU user time from signoff sim runs
-   of the two benches, where the DC sweep at fast_cold and slow_cold ran as the deck that signoff
-   sim writes, by itself. Every code agrees within 0.13 mV, and the power-down point differs most.
+   with timestep too small on a pair npn13G2. The table gives CPU user time of the two benches
+   from signoff sim runs of the transient and from runs of the DC sweep's deck, as signoff sim
+   writes it, by itself. Every active code agrees within 2 uV, and the power-down point within
+   0.37 mV (ss_high_cold).
 
-   ==========  ==========  ==========  ===================  ===================
-   Corner      DC sweep    Transient   vce_max_v, DC / tr   vds_pass_v, DC / tr
-   ==========  ==========  ==========  ===================  ===================
-   typ         300 s       114 s       0.950679 / 0.950679  0.187810 / 0.187809
-   slow_hot    392 s       107 s       0.893097 / 0.893098  0.192744 / 0.192744
-   fast_cold   376 s       120 s       1.093261 / 1.093261  0.181772 / 0.181772
-   slow_cold   341 s       119 s       1.029685 / 1.029685  0.203447 / 0.203445
-   ==========  ==========  ==========  ===================  ===================
+   ============  ========  =========  =====================  =====================
+   Corner        DC sweep  Transient  vce_max_v, DC / tran   vds_pass_v, DC / tran
+   ============  ========  =========  =====================  =====================
+   typ           300 s     114 s      0.950679 / 0.950679    0.187810 / 0.187809
+   slow_hot      392 s     107 s      0.893097 / 0.893098    0.192744 / 0.192744
+   fast_cold     376 s     120 s      1.093261 / 1.093261    0.181772 / 0.181772
+   slow_cold     341 s     119 s      1.029685 / 1.029685    0.203447 / 0.203445
+   ss_high_cold  509 s     127 s      1.025868 / 1.025868    0.214970 / 0.214969
+   ff_low_hot    634 s     130 s      0.841642 / 0.841642    0.160476 / 0.160475
+   ff_wcs        438 s     115 s      1.029419 / 1.029420    0.216820 / 0.216820
+   ss_bcs        504 s     117 s      0.836744 / 0.836744    0.160765 / 0.160764
+   ============  ========  =========  =====================  =====================
 
 Offset draw with no operating point at fast_cold
    Sample 245 of the 300-sample offset run at fast_cold found no operating point: the npn13G2
