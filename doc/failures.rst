@@ -304,10 +304,10 @@ Headroom sweep replaced by a code-stepped transient
    bit edges in normal mode, reads each code at the end of its step, and takes the power-down
    row from an operating point of its own. Bit edges of 20 ns stopped the transient at the
    first edge, and a release from power-down inside the transient stopped it at slow_hot, both
-   with timestep too small on a pair npn13G2. The table gives CPU user time of the two benches
-   from signoff sim runs of the transient and from runs of the DC sweep's deck, as signoff sim
-   writes it, by itself. Every active code agrees within 2 uV, and the power-down point within
-   0.37 mV (ss_high_cold).
+   with timestep too small on a pair npn13G2. The table gives CPU user time from signoff sim runs,
+   except the DC sweep at the six corners other than typ and slow_hot, whose deck as signoff sim
+   writes it was run by itself. Every active code agrees within 2 uV, and the power-down point
+   within 0.37 mV (ss_high_cold).
 
    ============  ========  =========  =====================  =====================
    Corner        DC sweep  Transient  vce_max_v, DC / tran   vds_pass_v, DC / tran
