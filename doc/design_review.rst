@@ -126,3 +126,96 @@ cases after it.
        level from 700 ns after each release to the end of that release's window.
      - planted fault servo_mode_swapped (function_typ), and the measurement tests of an inverted
        mode sense
+
+A review of the drawn macro, its layout, model and logic, added the cases below. The last is
+the cost of CI, which had to fall before more benches could be added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Release order. nb_dac charged before the pass device lifted vtop, so at every release the
+       pair saturated for 30 to 40 ns (base-collector forward bias up to 0.97 V) and drew its
+       tail from the input pins, 225 uA a pin at fast_cold.
+     - high
+     - A second switch holds nb_dac beside xdac_off, driven from a copy of pdh whose falling
+       edge an rc delays by about 80 ns, so the tail is released last and still cut at once at
+       entry. nb_srv is released with the tail, and nb_buf is slowed so that the pass gate comes
+       down while vtop is high.
+     - rows vbc_wake and vbc_function (0.3 V) and iin_wake and iin_function (50 uA) at every
+       corner, through every entry and release of both benches, the wake rows on 20 mismatch
+       samples
+   * - A delayed copy of pdh on the tail switch would also delay the tail's turn-off, so the
+       tail would outlast the pass device at every entry.
+     - high
+     - The delayed copy rises with pdh, so the two switches in parallel act as the OR of pdh
+       and its delayed copy.
+     - the same four rows, read through the entries too
+   * - The follower feed regulator is a two-stage loop whose second pole moves about tenfold
+       with the followers' current, and no bench showed its margin.
+     - high
+     - The core brings out the feed device's drain (feed_drain) beside the followers' collector
+       node (feed), and pga joins them.
+     - stab bench, probing between the two pins at code 0, code 63, a static 0.3 V overdrive and
+       with the followers cut off, row feed_stability (45 degrees or more, every corner)
+   * - The wake figure was the output at the single instant 1 us after release, so an output
+       passing through the band then and leaving it later passed.
+     - medium
+     - The figure is the largest distance from the settled value between 1 us after each
+       release and the end of that release's window.
+     - wake bench, and the test case tests/cases/wake_leaves_band.dat of its measurement
+   * - One 0.4 um Metal3 rail and single via cuts carried 1.4 mA of avdd to the pass device. With
+       wire resistance extracted, the pass device kept 0.110 V against 0.182 V with capacitance
+       only.
+     - high
+     - A Metal5 avdd strap with via arrays, the avdd pin at the pass device's end, a Kelvin tap
+       for the reference resistor, via arrays on the load, feed, emitter and collector paths, and
+       a vss strap.
+     - make rc-headroom, recorded in doc/verification.rst: 0.1760 V across the device against
+       0.1818 V with capacitance only at fast_cold, code 63
+   * - LVS merges the pair's eight instances a side, so a slip that keeps the count but breaks
+       the common-centroid order passed every check, and no row held the 40 fF wiring budget or
+       a 400 MHz core bandwidth.
+     - medium
+     - The layout script checks its pair order before it draws. The core's configuration holds
+       the collectors' extracted wiring and the core bandwidth.
+     - planted fault pair_row_typo, refused by the order check; rows core_bandwidth_margin
+       (400 MHz), collector_wiring_cp and collector_wiring_cn (40 fF) and
+       collector_wiring_match (1 fF) in signoff/pga_core.toml
+   * - The planted servo-capacitor fault was caught only by the transistors' row, and the
+       model's pair noise was fitted at the code where it was compared, so neither could show a
+       wrong model.
+     - medium
+     - A row on the model's high-pass corner, which the fault names. The pair's noise is fitted
+       at code 31 and predicted at code 63.
+     - row model_hp_corner (200 kHz at typ) and the planted fault servo_filter_small; model
+       bench's noise comparison at code 63
+   * - The sequencer bench released pd only in the clock's high phase, never glitched pd and
+       never stopped the clock, and the flow's figures passed without a derate.
+     - low
+     - Releases in both phases, pd pulses of 1 to 5 ns while counting and after the count, the
+       clock stopped high and low before a later power-down, and flow figures that need a
+       derate of 5% in both timing logs.
+     - logic bench (row logic_bench), tests of flow/figures.py with tests/cases/flow_timing_no_derate.log
+   * - Power-down current at ff, 1.9 V, 125 C was 1.848 uA against 2 uA, 1.787 uA on dvdd.
+     - medium
+     - Thick-oxide input inverters in the level shifters, and no clock tree on gclk.
+     - row pd_current_margin (1.6 uA at 125 C, every corner)
+   * - The pass device's VDS was printed and never judged, and the mode check read only one of
+       the servo's two mode nodes.
+     - low
+     - A row on the pass device's VDS, and both mode nodes read.
+     - row pass_headroom (0.12 V, every corner, all codes); wake and function benches and the
+       tests of their mode check
+   * - CI took 23.7 to 33.7 minutes and about 225 CPU-minutes, too long for a two-core machine
+       and for the benches still to come.
+     - medium
+     - The headroom bench steps the codes in a transient, the p1db bench runs fewer and shorter
+       records, and the wake, function and overdrive benches take fewer time steps (a clock
+       only around each count, the analog trtol, longer step limits where the output moves
+       slowly).
+     - the clean-clone .ci/run recorded in the README
