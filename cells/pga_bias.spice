@@ -1,4 +1,4 @@
-.subckt pga_bias iref pdh pdhb nb_dac nb_buf nb_srv pb_srv avdd vss
+.subckt pga_bias iref pdh pdhb nb_dac nb_buf nb_srv pb_srv vtop avdd vss
 
 * reference input
 * iref splits over five devices, so four identical ones copy 8 uA with no width ratio
@@ -32,6 +32,19 @@ xdac_ref0 dac_ref nb_dac vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p p
 xdac_ref1 dac_ref nb_dac vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; same unit as the dac
 xdac_ref2 dac_ref nb_dac vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; same unit as the dac
 xdac_off nb_dac pdh vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; small, only holds a gate node
+xdac_hold nb_dac dac_hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; same as xdac_off, the two in parallel make the or
+
+* nb_dac release delay
+* the tail waits about 80 ns after release for the pass device to lift vtop, or the pair saturates
+* and draws its tail from the inputs. dac_hold rises with pdh and falls one rc later.
+xdly_set dly pdhb avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; recharges dly within a few ns of entry
+xdly_cap dly vss cap_cmim w=25.8u l=25.8u ; 1 pF
+xdly_res dly dly_low vss rppd w=0.5u l=47u b=3 ; 98 kohm, the rc crosses the inverter threshold about 80 ns after release
+xdly_clear dly_low pdhb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; off in power-down, so the rc draws nothing there
+xdly_invp dlyb dly avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; twice the nmos width puts the threshold near avdd/2
+xdly_invn dlyb dly vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; minimum load on dly
+xhold_invp dac_hold dlyb avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; squares up the slow edge for xdac_hold
+xhold_invn dac_hold dlyb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; minimum size
 
 * nb_buf line
 xbuf_src0 nb_buf feed avdd avdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; pmos unit, 8 uA
@@ -42,12 +55,14 @@ xbuf_dio0 nb_buf nb_buf vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd
 xbuf_dio1 nb_buf nb_buf vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; line unit, 8 uA
 xbuf_dio2 nb_buf nb_buf vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; line unit, 8 uA
 xbuf_dio3 nb_buf nb_buf vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; line unit, 8 uA
+xbuf_cap nb_buf vss cap_cmim w=25.8u l=25.8u ; 1 pF, slows the line to about 60 ns so the pass gate comes down with vtop at release
 xbuf_off nb_buf pdh vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; small, only holds a gate node
 
 * nb_srv line
 xsrv_src0 nb_srv feed avdd avdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; pmos unit, 8 uA
 xsrv_dio0 nb_srv nb_srv vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; line unit, 8 uA
 xsrv_off nb_srv pdh vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; small, only holds a gate node
+xsrv_hold nb_srv dac_hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; released with the tail, because the servo's sinks come up before its sources and would drain vtop
 
 * pb_srv line
 xpsrv_sink0 psrv_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
@@ -62,4 +77,10 @@ xpsrv_cut pb_srv pdhb psrv_low vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.
 xpsrv_dio0 pb_srv pb_srv avdd avdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; pmos line unit, 8 uA
 xpsrv_dio1 pb_srv pb_srv avdd avdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; pmos line unit, 8 uA
 xpsrv_off pb_srv pdhb avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; small, only holds a gate node
+
+* power-down keeper
+* vtop, the loads, the collectors and the feed have no dc path in power-down, so vtop is held at avdd.
+* a weak device lets the tail node charge up through the pair at entry before vtop rises, and it
+* carries only the leakage of what hangs on vtop.
+xkeep vtop pdhb avdd avdd sg13_hv_pmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; about 2 uA at full drive, so vtop rises slowly after entry
 .ends pga_bias

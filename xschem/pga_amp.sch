@@ -88,6 +88,7 @@ C {lab_pin.sym} 100 770 0 1 {name=l_xbias_nb_dac lab=nb_dac}
 C {lab_pin.sym} 100 790 0 1 {name=l_xbias_nb_buf lab=nb_buf}
 C {lab_pin.sym} 100 810 0 1 {name=l_xbias_nb_srv lab=nb_srv}
 C {lab_pin.sym} 100 830 0 1 {name=l_xbias_pb_srv lab=pb_srv}
+C {lab_pin.sym} -100 830 0 0 {name=l_xbias_vtop lab=vtop}
 C {lab_pin.sym} -40 870 0 0 {name=l_xbias_avdd lab=avdd}
 C {lab_pin.sym} 0 870 0 0 {name=l_xbias_vss lab=vss}
 C {pga_dac.sym} 400 800 0 0 {name=xdac}

@@ -29,6 +29,9 @@ T {nb_srv} 75 4 0 1 0.15 0.15 {}
 B 5 97.5 27.5 102.5 32.5 {name=pb_srv dir=out}
 L 4 80 30 100 30 {}
 T {pb_srv} 75 24 0 1 0.15 0.15 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=vtop dir=inout}
+L 4 -100 30 -80 30 {}
+T {vtop} -75 24 0 0 0.15 0.15 {}
 B 5 -42.5 67.5 -37.5 72.5 {name=avdd dir=inout}
 L 4 -40 50 -40 70 {}
 T {avdd} -37 34 0 0 0.15 0.15 {}

@@ -35,7 +35,8 @@ bg4b g4b 0 v=v(avdd)-v(g4)
 bg5b g5b 0 v=v(avdd)-v(g5)
 
 * blocks under test
-xbias iref pdh pdhb nb_dac nb_buf nb_srv pb_srv avdd vss pga_bias
+xbias iref pdh pdhb nb_dac nb_buf nb_srv pb_srv vtop avdd vss pga_bias
+cvtop vtop 0 2p ; loads, collectors and the pass device drain
 xdac tail g0 g1 g2 g3 g4 g5 g0b g1b g2b g3b g4b g5b nb_dac avdd vss pga_dac
 vtail tail 0 {vtail}
 
