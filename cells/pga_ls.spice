@@ -1,8 +1,9 @@
 .subckt pga_ls in out outb avdd dvdd vss
 
 * input inverter
-XIp inb in dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; complement for the second pulldown, a few fF load
-XIn inb in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; half the pmos width for equal edges
+* thick-oxide devices leak about a tenth of the thin ones at ff and 125 C, which the power-down current needs
+XIp inb in dvdd dvdd sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; complement for the second pulldown, a few fF load
+XIn inb in vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; half the pmos width for equal edges
 
 * latch
 XNx x in vss vss sg13_hv_nmos w=6u l=0.45u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; overpowers the latch pmos with only 1.08 V of gate drive at slow_cold

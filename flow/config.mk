@@ -23,9 +23,9 @@ export PDN_TCL = $(FLOW_DIR)/pdn.tcl
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# gclk feeds six flops, within the Liberty fanout limit of 8
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# clock tree from clk alone, so gclk drives its six flops directly, within the Liberty fanout limit
+# of 8; the three buffers that a tree on gclk added leaked about 60 nA in power-down at ff and 125 C
+export CTS_ARGS = -sink_clustering_enable -sink_clustering_size 8 -distance_between_buffers 100 -clk_nets clk
 
 # decap cells are left out, because they break the rules when placed after detailed routing
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
