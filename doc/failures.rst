@@ -26,6 +26,38 @@ DAC gate switch too slow
    An NMOS-only switch passing about 0.9 V at slow_cold is about 300 kohm. A PMOS with its well
    on nb_dac was added in parallel (about 30 kohm).
 
+Tail released before vtop had risen
+   At every release nb_dac reached its level in about 40 ns, before the common-mode loop had
+   lifted vtop (about 75 ns at typ), so the pair saturated for 30 to 40 ns and drew its tail from
+   the input pins: 45 uA a pin at typ and 225 uA at fast_cold, with 0.87 V and 0.97 V of
+   base-collector forward bias (copy of the function bench with input-pin probes, outside CI). A
+   second switch now holds nb_dac beside xdac_off, driven from a copy of pdh whose falling edge an
+   rc delays by 81 ns at typ, 68 ns at fast_cold and 96 ns at slow_cold. The copy rises with pdh,
+   so the tail is still cut at once at entry.
+
+Collectors dragged below the bases with the tail held
+   With the tail held, vtop still fell 0.45 to 0.85 V below its start after release. The servo's
+   sinks came up before its sources and drew up to 120 uA from the collectors, and the pass gate,
+   held at avdd in power-down, dragged vtop down through the Miller capacitor on its way to
+   conduction. nb_srv is now released with the tail, and 1 pF on nb_buf slows that line to about
+   80 ns, so that the error amplifier lowers the pass gate while vtop is still high. A current
+   into vtop until the tail's release held the pass device off until the tail arrived at
+   slow_cold, and 2 pF switched onto vtop for that time only delayed the drag, so neither was
+   kept. The drag that remains sets the largest base-collector forward bias, 0.26 V at slow_cold
+   in probe copies of the function and wake benches without mismatch. Less would need the pass
+   gate held nearer its conduction point in power-down, inside pga_buf.
+
+Power-down state left to leakage
+   In power-down vtop, the loads, the collectors and the feed had no DC path. At -40 C the
+   operating point parked them at 0.77 V, 0.38 V below the bases, at ff and 125 C the pass
+   device's leakage parked them near avdd, and one power-down operating point outside the locked
+   corners stopped with "timestep too small" in a core npn13G2. A weak PMOS in pga_bias (w =
+   0.5 um, l = 20 um) now holds vtop at avdd in power-down. It carries only the leakage on vtop,
+   and the avdd current in power-down at fast_cold and 125 C stayed at 61.6 nA. A .nodeset was
+   not chosen, because the wake and function benches start from the same state, and a release
+   from it is what their base-collector figures judge. The pd bench's operating point converges
+   at ff_low_hot and ss_bcs (``signoff sim sweeps/crossings.toml pd``).
+
 Gain stage and buffer
 ---------------------
 
@@ -177,6 +209,17 @@ Power-down dvdd current above the plan's budget at ff
    routed sequencer alone at ff, 1.32 V and 125 C, outside CI, put its cells' leakage at 0.73 uA
    and the gate cell's clock pin at 0.84 uA. Port buffers were removed from the flow (DONT_BUFFER_PORTS), which
    saved two cells. The whole power-down row is met at 1.85 uA against 2 uA.
+
+Power-down current with little margin at ff
+   The pd bench read 1.849 uA at fast_cold and 125 C. Split per cell in a copy of the bench
+   (outside CI), the gate cell took 0.896 uA, nearly all of it in its clock pin, the six flops
+   0.412 uA, the other logic 0.198 uA, three clock-tree buffers on gclk 0.062 uA and the level
+   shifters' thin-oxide input inverters 0.218 uA. The inverters are now thick-oxide devices
+   (1.5 nA for all eight), and the clock tree is built from clk alone, so that gclk drives its
+   six flops directly. The pd bench reads 1.570 uA at fast_cold. The gate cell's clock pin cannot
+   be held off in power-down without a second cell on clk, which the flow's check forbids. A
+   down-counter and a counter with a sixth bit in place of the fast flop both synthesised to more
+   leakage (0.233 and 0.245 uA of logic beside the flops) and were not kept.
 
 Benches and measurement
 -----------------------
