@@ -32,8 +32,10 @@ Tail released before vtop had risen
    the input pins: 45 uA a pin at typ and 225 uA at fast_cold, with 0.87 V and 0.97 V of
    base-collector forward bias (copy of the function bench with input-pin probes, outside CI). A
    second switch now holds nb_dac beside xdac_off, driven from a copy of pdh whose falling edge an
-   rc delays by 81 ns at typ, 68 ns at fast_cold and 96 ns at slow_cold. The copy rises with pdh,
-   so the tail is still cut at once at entry.
+   rc delays by 81 ns at typ, 68 ns at fast_cold and 97 ns at slow_cold. The copy rises with pdh,
+   so the tail is still cut at once at entry. Through every entry and release of probe copies of
+   the function and wake benches without mismatch at the four corners, the input-pin current now
+   peaks at 7.5 uA and the base-collector forward bias at 0.26 V.
 
 Collectors dragged below the bases with the tail held
    With the tail held, vtop still fell 0.45 to 0.85 V below its start after release. The servo's
@@ -55,8 +57,9 @@ Power-down state left to leakage
    0.5 um, l = 20 um) now holds vtop at avdd in power-down. It carries only the leakage on vtop,
    and the avdd current in power-down at fast_cold and 125 C stayed at 61.6 nA. A .nodeset was
    not chosen, because the wake and function benches start from the same state, and a release
-   from it is what their base-collector figures judge. The pd bench's operating point converges
-   at ff_low_hot and ss_bcs (``signoff sim sweeps/crossings.toml pd``).
+   from it is what their base-collector figures judge. The operating points of the pd bench and
+   of the headroom sweep converge at ff_low_hot and ss_bcs (``signoff sim sweeps/crossings.toml pd
+   headroom``).
 
 Gain stage and buffer
 ---------------------
