@@ -35,18 +35,20 @@ Tail released before vtop had risen
    rc delays by 81 ns at typ, 68 ns at fast_cold and 97 ns at slow_cold. The copy rises with pdh,
    so the tail is still cut at once at entry. Through every entry and release of probe copies of
    the function and wake benches without mismatch at the four corners, the input-pin current now
-   peaks at 7.5 uA and the base-collector forward bias at 0.26 V.
+   peaks at 7.5 uA and the base-collector forward bias at 0.25 V.
 
 Collectors dragged below the bases with the tail held
    With the tail held, vtop still fell 0.45 to 0.85 V below its start after release. The servo's
    sinks came up before its sources and drew up to 120 uA from the collectors, and the pass gate,
    held at avdd in power-down, dragged vtop down through the Miller capacitor on its way to
-   conduction. nb_srv is now released with the tail, and 1 pF on nb_buf slows that line to about
-   80 ns, so that the error amplifier lowers the pass gate while vtop is still high. A current
+   conduction. nb_srv is now released with the tail, and 0.5 pF on nb_buf slows that line to
+   about 70 ns, so that the error amplifier lowers the pass gate while vtop is still high. The
+   capacitor costs the common-mode loop 1.2 to 2.0 degrees of phase margin (69.8 degrees at
+   fast_cold, stab bench), and 1 pF cost 2.6 degrees at typ for no lower peak. A current
    into vtop until the tail's release held the pass device off until the tail arrived at
    slow_cold, and 2 pF switched onto vtop for that time only delayed the drag, so neither was
-   kept. The drag that remains sets the largest base-collector forward bias, 0.26 V at slow_cold
-   in probe copies of the function and wake benches without mismatch. Less would need the pass
+   kept. The drag that remains sets the largest base-collector forward bias, 0.25 V at slow_cold
+   and slow_hot in probe copies of the function and wake benches without mismatch. Less would need the pass
    gate held nearer its conduction point in power-down, inside pga_buf.
 
 Power-down state left to leakage
