@@ -48,8 +48,8 @@ Collectors dragged below the bases with the tail held
    into vtop until the tail's release held the pass device off until the tail arrived at
    slow_cold, and 2 pF switched onto vtop for that time only delayed the drag, so neither was
    kept. The drag that remains sets the largest base-collector forward bias, 0.25 V at slow_cold
-   and slow_hot in probe copies of the function and wake benches without mismatch. Less would need the pass
-   gate held nearer its conduction point in power-down, inside pga_buf.
+   and slow_hot in probe copies of the function and wake benches without mismatch. Less would
+   need the pass gate held nearer its conduction point in power-down, inside pga_buf.
 
 Power-down state left to leakage
    In power-down vtop, the loads, the collectors and the feed had no DC path. At -40 C the
