@@ -53,15 +53,16 @@ Collectors dragged below the bases with the tail held
 
 Power-down state left to leakage
    In power-down vtop, the loads, the collectors and the feed had no DC path. At -40 C the
-   operating point parked them at 0.77 V, 0.38 V below the bases, at ff and 125 C the pass
-   device's leakage parked them near avdd, and one power-down operating point outside the locked
-   corners stopped with "timestep too small" in a core npn13G2. A weak PMOS in pga_bias (w =
-   0.5 um, l = 20 um) now holds vtop at avdd in power-down. It carries only the leakage on vtop,
-   and the avdd current in power-down at fast_cold and 125 C stayed at 61.6 nA. A .nodeset was
-   not chosen, because the wake and function benches start from the same state, and a release
-   from it is what their base-collector figures judge. The operating points of the pd bench and
-   of the headroom sweep converge at ff_low_hot and ss_bcs (``signoff sim sweeps/crossings.toml pd
-   headroom``).
+   operating point parked them at 0.77 V, 0.38 V below the bases, and at ff and 125 C the pass
+   device's leakage parked them near avdd. Operating points in that state have failed before
+   (section "Superseded runs" of the verification record). A weak PMOS in pga_bias (w = 0.5 um,
+   l = 20 um) now holds vtop at avdd in power-down. It carries only the leakage on vtop, and the
+   avdd current in power-down at fast_cold and 125 C stayed at 61.6 nA. A .nodeset was not
+   chosen, because the wake and function benches start from the same state, and a release from
+   it is what their base-collector figures judge. The operating points of the pd bench and of
+   the headroom sweep converge at ff_low_hot and ss_bcs (``signoff sim sweeps/crossings.toml pd
+   headroom``). The pd bench converged at both without the keeper too, so these runs show the
+   defined state and not the failure.
 
 Gain stage and buffer
 ---------------------
