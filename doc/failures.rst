@@ -55,7 +55,7 @@ Power-down state left to leakage
    In power-down vtop, the loads, the collectors and the feed had no DC path. At -40 C the
    operating point parked them at 0.77 V, 0.38 V below the bases, and at ff and 125 C the pass
    device's leakage parked them near avdd. Operating points in that state have failed before
-   (section "Superseded runs" of the verification record). A weak PMOS in pga_bias (w = 0.5 um,
+   ("Verification outside CI", section "Superseded runs"). A weak PMOS in pga_bias (w = 0.5 um,
    l = 20 um) now holds vtop at avdd in power-down. It carries only the leakage on vtop, and the
    avdd current in power-down at fast_cold and 125 C stayed at 61.6 nA. A .nodeset was not
    chosen, because the wake and function benches start from the same state, and a release from
