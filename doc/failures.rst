@@ -343,7 +343,7 @@ Servo loop gain read below unity
    response to both probe readings. The input's AC magnitude is now a parameter that is zero in
    every bench but ac and noise.
 
-Headroom sweep of 6 minutes a corner, not mended
+Headroom sweep of 6 minutes a corner
    Every point of the DC sweep over the codes needs dynamic gmin stepping, because the npn13G2
    self-heating limit reports NaN in the first Newton iteration even from the converged previous
    point, so one corner takes 6 minutes of CPU. Shunts, gmin, iteration limits and the KLU solver
@@ -351,7 +351,7 @@ Headroom sweep of 6 minutes a corner, not mended
    operating point took 2 minutes 21 s at typ and agreed with the DC sweep within 1 uV, but it
    stopped with "timestep too small" on a pair or follower npn13G2 at one or more of the four
    corners with every edge arrangement tried (2 ns and 5 ns edges, binary and Gray order). The
-   DC sweep is kept.
+   DC sweep was kept then, and the entry below replaced it.
 
 Headroom sweep replaced by a code-stepped transient
    Sweeps at typ in which one input alone toggled showed the cause. Toggling the fast pin, whose
@@ -384,6 +384,25 @@ Headroom sweep replaced by a code-stepped transient
    ff_wcs        438 s     115 s      1.029419 / 1.029420    0.216820 / 0.216820
    ss_bcs        504 s     117 s      0.836744 / 0.836744    0.160765 / 0.160764
    ============  ========  =========  =====================  =====================
+
+Headroom sweep cut short without a failed figure
+   With the KLU solver the DC sweep over the codes stopped at code 9 at typ (at code 14 in Gray
+   order) with no error in the log, and wrote a record of the codes it had reached, from which
+   the post would have taken its largest VCE. measure/sweep.py now refuses a record that does not
+   hold every code from 0 to 64 exactly once (``--codes 0:64``), and no bench uses KLU for a DC
+   analysis.
+
+Wake, function and overdrive runs dominated by time steps
+   A wake run took 64 s of CPU at typ, over 3,755 time points. Once the sequencer's bridges are
+   in a deck, ngspice lowers trtol from 7 to 1, and every edge of the 50 MHz clock forces a run
+   of short steps, so the two clock bursts held about 2,200 of the points. The wake and function
+   benches now set xtrtol to 7, run the clock only from two cycles before each release to one
+   edge after its count, and the wake bench allows steps of 50 ns in place of 20 ns. A wake run
+   then takes 2,465 points and about 48 s, with its figures within 0.03 mV, and a function run
+   87 s against about 3 minutes. KLU, a looser reltol and slower clock edges each saved under
+   10% more and were not kept. The overdrive bench's 2 ns step limit cost 92 s a sample, and
+   5 ns costs 55 s and reads the worst typ sample's recovery 18 ns longer (2.069 us against
+   2.051 us), while 10 ns read it 78 ns longer and was not kept.
 
 Offset draw with no operating point at fast_cold
    Sample 245 of the 300-sample offset run at fast_cold found no operating point: the npn13G2
