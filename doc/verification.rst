@@ -347,6 +347,27 @@ document holds the collector no more than 0.2 V below its base. The tail should 
 after the common-mode loop has lifted vtop, for example by releasing nb_dac later than the pass
 gate, and a row on that figure would then hold it.
 
+Crossings after the release-order repair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` has not been run again since the tail was held until vtop has risen, vtop
+was kept at avdd in power-down and the headroom bench became a code-stepped transient, so the
+table above describes the earlier circuit. Only the runs below were made at the crossings, on
+2026-12-21 with pga_core extracted:
+
+- the code-stepped headroom bench at all four crossings (``signoff sim sweeps/crossings.toml
+  headroom``) on the circuit before the repair, which completed at each and agreed with the DC
+  sweep within 2 uV at every code and 0.37 mV in power-down (the design failure note on the
+  code-stepped transient);
+- on the repaired circuit, the pd bench and the DC headroom sweep at ff_low_hot and ss_bcs, whose
+  power-down operating points converge (1.629 and 0.466 uA at 125 C);
+- copies of the wake bench with extra probes and without mismatch, before the nb_buf capacitor
+  was halved: the largest base-collector forward bias is 0.096 V at ss_high_cold, 0.078 V at
+  ss_bcs and 0.19 V at ff_wcs, with at most 8.9 uA into an input pin.
+
+The forward bias of 0.96 V described above is gone at the four locked corners, where the rows
+vbc_wake and vbc_function now hold it to 0.3 V.
+
 Superseded runs
 ~~~~~~~~~~~~~~~
 
