@@ -13,9 +13,8 @@ option method=gear
 save v(sp) v(sn) v(outp) v(outn) v(xdut.cp) v(xdut.cn) v(xdut.tail) v(feed)
 + v(xdut.xservo.srcp) v(xdut.xservo.srcn) v(xdut.xservo.tail)
 * 10.5 us after the burst covers four normal-mode time constants of 2.4 us before the settled window
-* steps of 5 ns at most, because 2 ns took 1.7 times as long and read the worst typ sample's recovery
-* only 18 ns shorter
-tran 1n 12u 0 5n
+* steps of 5 ns at most stopped with timestep too small in a pair npn13G2 at fast_cold
+tran 1n 12u 0 2n
 let vin = v(sp) - v(sn)
 let vdiff = v(outp) - v(outn)
 let steer = (v(xdut.xservo.srcp) - v(xdut.xservo.srcn)) / (v(xdut.xservo.srcp) + v(xdut.xservo.srcn) - 2 * v(xdut.xservo.tail))

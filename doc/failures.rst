@@ -396,13 +396,21 @@ Wake, function and overdrive runs dominated by time steps
    A wake run took 64 s of CPU at typ, over 3,755 time points. Once the sequencer's bridges are
    in a deck, ngspice lowers trtol from 7 to 1, and every edge of the 50 MHz clock forces a run
    of short steps, so the two clock bursts held about 2,200 of the points. The wake and function
-   benches now set xtrtol to 7, run the clock only from two cycles before each release to one
-   edge after its count, and the wake bench allows steps of 50 ns in place of 20 ns. A wake run
-   then takes 2,465 points and about 48 s, with its figures within 0.03 mV, and a function run
-   87 s against about 3 minutes. KLU, a looser reltol and slower clock edges each saved under
-   10% more and were not kept. The overdrive bench's 2 ns step limit cost 92 s a sample, and
-   5 ns costs 55 s and reads the worst typ sample's recovery 18 ns longer (2.069 us against
-   2.051 us), while 10 ns read it 78 ns longer and was not kept.
+   benches now run the clock only from two cycles before each release to one edge after its
+   count, the wake bench allows steps of 50 ns in place of 20 ns, and the function bench sets
+   xtrtol to 7. A function run takes 87 s against about 3 minutes. KLU, a looser reltol and
+   slower clock edges each saved under 10% more and were not kept.
+
+Wake and overdrive runs stopped by longer time steps
+   With xtrtol at 7 a wake run took about 48 s at typ, but in the clean-clone CI run of c954298
+   sample 17 at fast_cold stopped with "timestep too small" in a pair npn13G2 at 3.085 us, as the
+   tail came up after the second release, in 1 of 80 runs. The overdrive bench with steps of 5 ns
+   at most (55 s a sample against 92 s at 2 ns) stopped the same way at fast_cold at 0.953 us,
+   inside the burst. Both are the npn13G2's self-heating stall near zero current in the cold, and
+   which step path meets it is a matter of chance: the same wake sample ran through with trtol at
+   1 or 3, or with a 1 Tohm shunt on every node, and the overdrive run with steps of 2 or 3 ns
+   but not with the shunt. The wake bench is back at trtol 1 and the overdrive bench at 2 ns,
+   the settings of the earlier clean runs.
 
 Offset draw with no operating point at fast_cold
    Sample 245 of the 300-sample offset run at fast_cold found no operating point: the npn13G2
