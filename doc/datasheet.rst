@@ -117,8 +117,11 @@ Limits of use
 The gain code must be changed only in power-down. pd is asserted asynchronously and released on
 the clock, and the sequencer holds the servo's fast mode for exactly 32 rising edges of clk after
 release. The clock may stop once the count is done. In power-down the outputs are undriven, every
-bias line is off, and the servo's filter capacitors are discharged, so each release starts from
-the same state.
+bias line is off, vtop is held at avdd by a weak PMOS, and the servo's filter capacitors are
+discharged, so each release starts from the same state. At release the tail and the servo's
+sinks come up 68 to 97 ns after the other bias lines, once the common-mode loop has lifted vtop,
+so the input pair never saturates and the input pins carry no more than a few microamperes. At
+entry the tail is cut at once.
 
 The input must carry no signal while the servo is in its fast mode, from release until 700 ns
 after it. A tone present then is partly stored on the filter capacitors at switch-back and decays
@@ -363,7 +366,7 @@ fast is 1 while pd is 1. After pd falls, a 5-bit counter counts 32 rising edges 
 clears fast, so the servo leaves its fast mode 640 ns after release. The counter is clocked
 through the kit's clock gate (sg13g2_lgcp_1), which is enabled only while counting and is the only
 load on clk, so in power-down dvdd carries only that cell's clock pin and the cells' leakage. The
-sequencer is placed and routed by the kit's stock OpenROAD flow (23 cells on 37.4 um by 37.4 um)
+sequencer is placed and routed by the kit's stock OpenROAD flow (20 cells on 37.4 um by 37.4 um)
 and timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate.
 
 Curves
@@ -405,4 +408,4 @@ comes from the 300-sample offset run of make montecarlo at typ with the offset b
 
 .. figure:: pga_core_layout.png
 
-   pga_core as drawn by layout/pga_core.py, 291.6 um by 31.2 um.
+   pga_core as drawn by layout/pga_core.py, 292.2 um by 35.4 um.

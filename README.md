@@ -52,7 +52,7 @@ decays with the normal-mode time constant. The operating range ends at 3 dB of g
 The followers' collectors are fed 0.2 V below vtop, so a 300 mV differential-peak 10 MHz burst of
 1 us at code 63 leaves every npn13G2 at 1.40 V collector-emitter or less (overdrive bench at ss,
 1.9 V, -40 C). With an input offset the clipped output carries a DC component that the servo
-integrates during the burst, and the output takes up to 2.05 us after it to return within 10 mV of
+integrates during the burst, and the output takes up to 1.77 us after it to return within 10 mV of
 its settled value (overdrive bench, 20 mismatch samples at typ). The next power-down resets the
 servo.
 
@@ -71,48 +71,62 @@ follow the process corner.
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | gain range, codes 0 to 63 (dB) | ac | 24 or more | 29.64 | 29.70 | 29.59 | 29.42 | met |
 | gain at code 63, 10 MHz (dB) | ac | not specified | 20.94 | 19.43 | 22.20 | 23.43 | |
-| -3 dB bandwidth at code 63 (MHz) | ac | 150 or more | 740 | 600 | 893 | 691 | met |
-| core bandwidth at code 63, pga_core.toml (MHz) | core | 150 or more | 741 | 601 | 893 | 692 | met |
+| -3 dB bandwidth at code 63 (MHz) | ac | 150 or more | 737 | 598 | 889 | 688 | met |
+| core bandwidth at code 63, pga_core.toml (MHz) | core | 150 or more, and 400 or more (own row) | 738 | 599 | 889 | 689 | met |
 | normal-mode high-pass corner (kHz) | ac | 200 or less | 93.5 | 66.1 | 127.4 | 74.4 | met |
-| wake-up error 1 us after release, worse of two releases, 3 sigma (mV) | wake | within 10 | 0.093 | 0.065 | 0.138 | 0.096 | met |
-| output offset at code 63, 3 sigma (mV) | offset | within 30 | 4.24 | 5.78 | 3.81 | 3.79 | met |
-| power-down current at 125 C (uA) | pd | 2 or less | 0.788 | 0.472 | 1.848 | 0.472 | met, routed sequencer on the kit's cell SPICE |
-| of which dvdd, sequencer and level-shifter inputs (uA) | pd | not specified | 0.765 | 0.460 | 1.787 | 0.460 | |
+| wake-up error, largest from 1 us after each release to the end of its window, 3 sigma (mV) | wake | within 10 | 0.131 | 0.122 | 0.168 | 0.170 | met |
+| output offset at code 63, 3 sigma (mV) | offset | within 30 | 3.95 | 5.31 | 3.56 | 3.48 | met |
+| power-down current at 125 C (uA) | pd | 2 or less, and 1.6 or less (own row) | 0.738 | 0.464 | 1.570 | 0.464 | met, routed sequencer on the kit's cell SPICE |
+| of which dvdd, sequencer and level-shifter inputs (uA) | pd | not specified | 0.715 | 0.452 | 1.508 | 0.452 | |
 | input pin current in power-down at 125 C (uA) | pd | 0.2 or less (own row) | 1.8e-5 | 1.7e-5 | 1.8e-5 | 1.7e-5 | met |
 | active power at code 63 (mW) | power | 10 or less at typ | 3.10 | | | | met |
 | input noise at 10 MHz (nV/rtHz) | noise | 4 or less (stretch) | 1.82 | 2.41 | 1.41 | 1.49 | met |
 | output at 1 dB compression (Vpp) | p1db | 0.6 or more (stretch) | 0.798 | 0.879 | 0.714 | 0.813 | met |
 | function bench gain range (dB) | function | 24 or more | 29.74 | 29.74 | 29.77 | 29.53 | met |
-| collector common-mode settling (ns) | function | 500 or less | 83.8 | 80.8 | 83.8 | 105.8 | met |
+| collector common-mode settling (ns) | function | 500 or less | 131.8 | 155.8 | 111.8 | 155.8 | met |
 | largest npn13G2 VCE, settled, all codes and power-down (V) | headroom | 1.5 or less | 0.951 | 0.893 | 1.093 | 1.030 | met |
-| largest npn13G2 VCE, both wake releases, 20 samples (V) | wake | 1.5 or less (own row) | 1.174 | 1.135 | 1.303 | 1.140 | met |
-| largest npn13G2 VCE, function bench (V) | function | 1.5 or less (own row) | 1.169 | 1.045 | 1.263 | 1.105 | met |
-| largest npn13G2 VCE up to 3 dB compression (V) | p1db | 1.5 or less (own row) | 1.211 | 1.178 | 1.313 | 1.284 | met, 1.297 at ss, 1.9 V, -40 C |
-| largest npn13G2 VCE, 300 mV overdrive burst (V) | overdrive | 1.5 or less (own row) | 1.293 | 1.257 | 1.337 | 1.360 | met, 1.397 at ss, 1.9 V, -40 C |
-| recovery after the overdrive burst, worst of 20 samples (us) | overdrive | 2 or less (own stretch row) | 2.05 | | | | missed, listed in signoff/pending |
-| pair base-collector forward bias, largest in the wake bench (V) | wake | not specified | 0.871 | 0.739 | 0.971 | 0.957 | |
-| common-mode loop phase margin (deg) | stab | 45 or more | 77.2 | 80.5 | 71.0 | 77.2 | met |
+| pass device VDS, smallest over all codes (V) | headroom | 0.12 or more (own row) | 0.188 | 0.193 | 0.182 | 0.203 | met |
+| largest npn13G2 VCE, both wake releases, 20 samples (V) | wake | 1.5 or less (own row) | 1.143 | 0.956 | 1.283 | 1.116 | met |
+| largest npn13G2 VCE, function bench (V) | function | 1.5 or less (own row) | 1.118 | 0.935 | 1.259 | 1.089 | met |
+| largest npn13G2 VCE up to 3 dB compression (V) | p1db | 1.5 or less (own row) | 1.210 | 1.177 | 1.312 | 1.283 | met, 1.296 at ss, 1.9 V, -40 C |
+| largest npn13G2 VCE, 300 mV overdrive burst (V) | overdrive | 1.5 or less (own row) | 1.293 | 1.257 | 1.337 | 1.358 | met, 1.397 at ss, 1.9 V, -40 C |
+| recovery after the overdrive burst, worst of 20 samples (us) | overdrive | 2 or less (own stretch row) | 1.77 | | | | met |
+| pair base-collector forward bias, every entry and release, wake, worst of 20 samples (V) | wake | 0.3 or less (own row) | 0.121 | 0.289 | 0.065 | 0.281 | met |
+| pair base-collector forward bias, function bench (V) | function | 0.3 or less (own row) | 0.139 | 0.251 | 0.164 | 0.249 | met |
+| input pin current, every entry and release, wake, worst of 20 samples (uA) | wake | 50 or less (own row) | 6.92 | 4.62 | 8.27 | 6.98 | met |
+| input pin current, function bench (uA) | function | 50 or less (own row) | 6.15 | 4.03 | 7.36 | 6.14 | met |
+| common-mode loop phase margin (deg) | stab | 45 or more | 75.4 | 78.7 | 69.6 | 75.0 | met |
+| follower feed loop phase margin, worst of four states (deg) | stab | 45 or more (own row) | 80.9 | 81.7 | 79.9 | 81.3 | met |
 | servo loop phase margin (deg) | stab | 45 or more | 62.1 | 61.4 | 61.6 | 62.6 | met |
 | servo DC loop gain | stab | 10 or more (design target) | 22.4 | 14.8 | 25.4 | 29.2 | |
 | fast-mode high-pass corner (kHz) | ac | 3000 or more (design target) | 5576 | 3031 | 7105 | 6462 | |
 | model gain error, largest over the 64 codes (dB) | model | 0.5 or less at typ | 0.015 | | | | met |
+| model high-pass corner at code 63 (kHz) | model | 200 or less at typ (own row) | 93.5 | | | | met |
 | logic bench failures, reset test unknown outputs | logic | 0 | 0, 0 | | | | met |
-| worst setup and hold slack, slow and fast libraries with 5% derate (ns) | flow | 0 or more | 14.93, 0.131 | | | | met |
+| worst setup and hold slack, slow and fast libraries with 5% derate (ns) | flow | 0 or more | 15.08, 0.137 | | | | met |
 | routing and antenna violations of the routed sequencer | flow | 0 | 0 | | | | met |
 
 The datasheet (doc/datasheet.rst) gives every row at every corner with its source and the main
 curves. The Python model of the model bench predicts the macro from block simulations at the same
-corner and agrees with the transistors' gain within 0.015 dB at every code at typ; it also gives
-the output offset (3.90 mV at 3 sigma), the input noise at 10 MHz (1.816 nV/rtHz) and the
-high-pass corner (93.5 kHz) beside the transistors' figures. The flow and logic rows come from the
-sequencer's OpenROAD flow (23 cells) and its Icarus testbenches; both have no corner and are run
-once. signoff/pending, which CI prints after every run, holds only two rows of the project's own:
-the overdrive recovery, a stretch row missed by 51 ns, and the run time of make montecarlo
-(doc/verification.rst).
+corner and agrees with the transistors' gain within 0.015 dB at every code at typ. It also gives
+the output offset (3.91 mV at 3 sigma), the high-pass corner (93.5 kHz, a row of its own, which
+the planted servo-capacitor fault fails) and the input noise at 10 MHz, whose pair noise is
+fitted at code 31 and predicted at code 63 within 0.10% of the transistors' 1.816 nV/rtHz. The
+flow and logic rows come from the sequencer's OpenROAD flow (20 cells) and its Icarus
+testbenches, both run once with no corner. The logic bench releases pd in both clock phases,
+pulses pd for 1 to 5 ns while counting and after the count, and stops the clock high and low
+before a later power-down, and the flow's figures fail without a 5% derate in both timing logs.
+signoff/pending, which CI prints after every run, holds three rows of the project's own: the
+time of CI itself, the run time of make montecarlo, and the dB-linear converter, which is not
+built yet.
 
-At each release the DAC's current arrives before the pass device lifts vtop, so the collectors
-sag and the pair's base-collector junction is forward-biased by up to 0.97 V for about 30 ns
-(the base-collector row of the table). No row is missed because of it, and it is left as it is.
+The tail is released last and cut first. A second switch holds nb_dac (and nb_srv) low beside
+the power-down switch, driven from a copy of pdh whose falling edge an rc delays by 68 to 97 ns
+over the corners, so the DAC's current arrives only after the common-mode loop has lifted vtop,
+and the copy rises with pdh, so the tail is cut at once at entry. A weak PMOS holds vtop at avdd
+in power-down, which gives the floating loads, collectors and feed a defined state. Through every
+entry and release of the wake and function benches the pair's base-collector junction and the
+input pins stay within the rows vbc_wake, vbc_function, iin_wake and iin_function.
 
 doc/wake_typ.png shows the function bench at typ: both releases, the collector common mode and the
 differential output. It is made by scripts/plot_wake.py from that bench's record.
@@ -135,7 +149,7 @@ device's source buses, vss returns on a Metal5 strap to a pin at the bias units,
 feed, emitter and collector paths have via arrays. Metal and vias are sized from the kit's
 current densities (1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.4 mA a via cut). With wire
 resistance extracted as well, the pass device keeps 0.1760 V at fast_cold and code 63 against
-0.1818 V with capacitance only (make rc-headroom, doc/verification.rst).
+0.1818 V with capacitance only (make rc-headroom, in Verification outside CI).
 
 The core passes DRC, LVS and extraction in `signoff run signoff/pga_core.toml`. Its planted
 fault (a pair instance typed on the wrong side) is refused by the script's order check before
@@ -175,16 +189,41 @@ and work.
 | `make function` | the main job: the function bench at typ, printing the gain at codes 63 and 0 and the common-mode settling, the wake bench at typ with 20 mismatch samples, printing the wake-up error, and the PNG of the wake-up waveforms in build/wake_typ.png |
 | `make check` | the test command: builds everything, runs `signoff run` whole on every configuration in signoff/ (pga.toml and pga_core.toml) and the tests (pytest) |
 | `make crossings` | every bench once at the four crossings of sweeps/crossings.toml, outside CI (doc/verification.rst) |
+| `make rc-headroom` | extracts pga_core with wire resistance as well and compares the pass device's VDS at fast_cold and code 63 with the capacitance-only figure, outside CI (Verification outside CI, section Pass device headroom with wire resistance) |
 | `make montecarlo` | the offset bench with 300 samples at every corner and the wake bench with 100 at slow_cold and fast_cold, outside CI (doc/verification.rst) |
 | `make model-records` | the Python model's gain per code from -40 to 125 C and its linearity, with the transistors beside it at three temperatures, written to doc/model_records.rst |
 | `make datasheet` | the datasheet's curves at typ (doc/datasheet_*.png) from the ac_codes and noise_spectrum benches of sweeps/datasheet.toml, the model bench, two wake samples and make montecarlo's offset run at typ, and the layout picture |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow into build/flow; `make all` turns its routed netlist into build/pga_seq_routed.spice for the pd bench |
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`, then prints signoff/pending.
-On a clean clone of main dc0454f with 8 cores and an empty HOME, the whole of `.ci/run` took 26.1
-minutes on 2026-12-21, of which the spec check of pga.toml took 1293 s, its three planted faults
-166 s and pga_core.toml about half a minute. The verdict was SIGNOFF PASS for pga and for
-pga_core. The Results section and the datasheet give the figures of that run.
+On a clean clone of main 208d9e5 with 8 cores and an empty HOME, the whole of `.ci/run` took 38.7
+minutes and 247 CPU-minutes (the user time that `time` prints) on 2026-12-21, of which the spec
+check of pga.toml took 1882 s, its three planted faults 287 s and pga_core.toml about half a
+minute. The verdict was SIGNOFF PASS for pga and for pga_core, and the 251 tests passed. The
+Results section and the datasheet give the figures of that run.
+
+That is more than the 22 minutes and 120 CPU-minutes that CI is meant to take, and more than the
+26.1 minutes of the earlier clean-clone run of dc0454f, so it stands in signoff/pending. The table
+gives each bench's share in the run of 208d9e5, taken from its run folders' times under the full
+load of eight parallel runs, beside a single run of the same bench before and after this
+revision at typ on a loaded machine (CPU user time).
+
+| bench | runs in CI | minutes in CI | one run before | one run after | change |
+| --- | --- | --- | --- | --- | --- |
+| wake | 80 | 118 | 64 s | not run alone | clock only around each count, 50 ns step limit in the settled record; the analog trtol was dropped again (design failures) |
+| overdrive | 25 | 46 | 92 s | same settings | a 5 ns step limit (55 s) was dropped again for the same reason |
+| p1db | 5 | 18 | 6.5 min | 2.3 min | ten amplitudes of 0.5 us in place of fifteen of 1 us |
+| offset | 120 | 14 | 6.5 s | 6.5 s | |
+| headroom | 4 | 11 | 300 s | 114 s | codes stepped in a transient, in place of a DC sweep with gmin stepping at every code |
+| stab | 4 | 9.5 | | | four feed loop states added |
+| function | 4 | 9.1 | about 3 min | 87 s | clock only around each count, analog trtol |
+| pd | 4 | 8.6 | | | |
+| model | 1 (and 1 for its fault) | 6.5 | | | the servo-capacitor fault now reruns it |
+
+The wake and overdrive runs are the cost that is left. Longer time steps cut them by a third, but
+at fast_cold one wake sample and the overdrive run stopped with "timestep too small" in the
+npn13G2's self-heating stall, so both benches are back at the step settings of the earlier clean
+runs.
 
 ## Layout of the repository
 
