@@ -131,13 +131,13 @@ The operating range ends at 3 dB of gain compression, about 50 mV differential p
 at code 63 and -40 C. Harder drive clips the output. The followers' collectors are fed 0.2 V below
 the loads' top, so a 300 mV differential-peak burst at 10 MHz keeps every npn13G2 at 1.40 V
 collector-emitter or less. With an input offset, a clipped output carries a DC component that the
-servo integrates during the burst, and the output takes up to 2.05 us after a 1 us burst to return
+servo integrates during the burst, and the output takes up to 1.77 us after a 1 us burst to return
 within 10 mV of its settled value (typ, 20 mismatch samples). The next power-down resets the servo.
 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of main dc0454f on 2026-12-21
+Every figure below comes from the clean-clone CI run of main 208d9e5 on 2026-12-21
 (``signoff run signoff/pga.toml`` and ``signoff run signoff/pga_core.toml``), in which both
 configurations ended in SIGNOFF PASS. "Extracted core" means that pga_core is simulated as
 extracted from its drawn layout (capacitance only) and every other block as its transistor-level
@@ -145,11 +145,10 @@ schematic. The corners are typ (tt, 1.8 V, 27 C), slow_hot (ss, 1.7 V, 125 C), f
 1.9 V, -40 C) and slow_cold (ss, 1.7 V, -40 C), with resistors, capacitors and the npn13G2 at the
 process corner and dvdd at 1.2, 1.08, 1.32 and 1.08 V. The power-down rows are taken at 125 C at
 every corner. Limits marked own are the project's rows, and stretch rows gate nothing. The ss,
-1.9 V, -40 C corner gives 1.297 V up to 3 dB of compression and 1.397 V under the overdrive burst.
-The model also gives 3.90 mV of output offset at 3 sigma and a 93.5 kHz high-pass corner at typ,
-beside the transistors' 4.24 mV and 93.5 kHz. The model's pair noise is fitted to the core's
-.noise at code 31 and predicts 1.818 nV/rtHz at code 63, beside the transistors' 1.816 nV/rtHz
-(``signoff sim signoff/pga.toml model --corner typ`` on commit e939d88).
+1.9 V, -40 C corner gives 1.296 V up to 3 dB of compression and 1.397 V under the overdrive burst.
+The model also gives 3.91 mV of output offset at 3 sigma and a 93.5 kHz high-pass corner at typ,
+beside the transistors' 3.95 mV and 93.5 kHz. The model's pair noise is fitted to the core's
+.noise at code 31 and predicts 1.818 nV/rtHz at code 63, beside the transistors' 1.816 nV/rtHz.
 
 .. list-table::
    :header-rows: 1
@@ -178,17 +177,17 @@ beside the transistors' 4.24 mV and 93.5 kHz. The model's pair noise is fitted t
      - extracted core
    * - -3 dB bandwidth at code 63 (MHz)
      - 150 or more
-     - 740
-     - 600
-     - 893
-     - 691
+     - 737
+     - 598
+     - 889
+     - 688
      - extracted core
    * - Bandwidth at code 63, core configuration (MHz)
-     - 150 or more
-     - 741
-     - 601
-     - 893
-     - 692
+     - 150 or more, 400 or more (own)
+     - 738
+     - 599
+     - 889
+     - 689
      - extracted core
    * - Normal-mode high-pass corner, code 63 (kHz)
      - 200 or less
@@ -197,32 +196,32 @@ beside the transistors' 4.24 mV and 93.5 kHz. The model's pair noise is fitted t
      - 127.4
      - 74.4
      - extracted core
-   * - Wake-up error 1 us after release, 3 sigma of 20 (mV)
+   * - Wake-up error from 1 us after each release to the end of its window, 3 sigma of 20 (mV)
      - within 10
-     - 0.093
-     - 0.065
-     - 0.138
-     - 0.096
+     - 0.131
+     - 0.122
+     - 0.168
+     - 0.170
      - extracted core
    * - Output offset at code 63, 3 sigma of 30 (mV)
      - within 30
-     - 4.24
-     - 5.78
-     - 3.81
-     - 3.79
+     - 3.95
+     - 5.31
+     - 3.56
+     - 3.48
      - extracted core
    * - Power-down current at 125 C (uA)
-     - 2 or less
-     - 0.788
-     - 0.472
-     - 1.848
-     - 0.472
+     - 2 or less, 1.6 or less (own)
+     - 0.738
+     - 0.464
+     - 1.570
+     - 0.464
      - extracted core, routed sequencer
    * - Input pin current in power-down at 125 C (uA)
      - 0.2 or less (own)
+     - 1.8e-5
      - 1.7e-5
-     - 1.7e-5
-     - 1.7e-5
+     - 1.8e-5
      - 1.7e-5
      - extracted core
    * - Active power at code 63 (mW)
@@ -252,14 +251,14 @@ beside the transistors' 4.24 mV and 93.5 kHz. The model's pair noise is fitted t
      - 29.74
      - 29.77
      - 29.53
-     - extracted core
+     - extracted core, sequencer RTL
    * - Collector common-mode settling (ns)
      - 500 or less
-     - 83.8
-     - 80.8
-     - 83.8
-     - 105.8
-     - extracted core
+     - 131.8
+     - 155.8
+     - 111.8
+     - 155.8
+     - extracted core, sequencer RTL
    * - Largest npn13G2 VCE, settled, all codes and power-down (V)
      - 1.5 or less
      - 0.951
@@ -267,40 +266,82 @@ beside the transistors' 4.24 mV and 93.5 kHz. The model's pair noise is fitted t
      - 1.093
      - 1.030
      - extracted core
+   * - Pass device VDS, smallest over all codes (V)
+     - 0.12 or more (own)
+     - 0.188
+     - 0.193
+     - 0.182
+     - 0.203
+     - extracted core
    * - Largest npn13G2 VCE through wake-up, 20 samples (V)
      - 1.5 or less (own)
-     - 1.174
-     - 1.135
-     - 1.303
-     - 1.140
-     - extracted core
+     - 1.143
+     - 0.956
+     - 1.283
+     - 1.116
+     - extracted core, sequencer RTL
    * - Largest npn13G2 VCE, function transient (V)
      - 1.5 or less (own)
-     - 1.169
-     - 1.045
-     - 1.263
-     - 1.105
-     - extracted core
+     - 1.118
+     - 0.935
+     - 1.259
+     - 1.089
+     - extracted core, sequencer RTL
    * - Largest npn13G2 VCE up to 3 dB compression (V)
      - 1.5 or less (own)
-     - 1.211
-     - 1.178
-     - 1.313
-     - 1.284
+     - 1.210
+     - 1.177
+     - 1.312
+     - 1.283
      - extracted core
    * - Largest npn13G2 VCE, 300 mV overdrive burst (V)
      - 1.5 or less (own)
      - 1.293
      - 1.257
      - 1.337
-     - 1.360
+     - 1.358
      - extracted core
+   * - Pair base-collector forward bias, entries and releases, wake, 20 samples (V)
+     - 0.3 or less (own)
+     - 0.121
+     - 0.289
+     - 0.065
+     - 0.281
+     - extracted core, sequencer RTL
+   * - Pair base-collector forward bias, function transient (V)
+     - 0.3 or less (own)
+     - 0.139
+     - 0.251
+     - 0.164
+     - 0.249
+     - extracted core, sequencer RTL
+   * - Input pin current, entries and releases, wake, 20 samples (uA)
+     - 50 or less (own)
+     - 6.92
+     - 4.62
+     - 8.27
+     - 6.98
+     - extracted core, sequencer RTL
+   * - Input pin current, function transient (uA)
+     - 50 or less (own)
+     - 6.15
+     - 4.03
+     - 7.36
+     - 6.14
+     - extracted core, sequencer RTL
    * - Common-mode loop phase margin (deg)
      - 45 or more
-     - 77.2
-     - 80.5
-     - 71.0
-     - 77.2
+     - 75.4
+     - 78.7
+     - 69.6
+     - 75.0
+     - extracted core
+   * - Follower feed loop phase margin, worst of four states (deg)
+     - 45 or more (own)
+     - 80.9
+     - 81.7
+     - 79.9
+     - 81.3
      - extracted core
    * - Servo loop phase margin (deg)
      - 45 or more
@@ -310,19 +351,26 @@ beside the transistors' 4.24 mV and 93.5 kHz. The model's pair noise is fitted t
      - 62.6
      - extracted core
    * - Recovery after the overdrive burst, worst of 20 (us)
-     - 2 or less (own stretch)
-     - 2.05
+     - 2 or less (own, stretch)
+     - 1.77
      -
      -
      -
      - extracted core
    * - Model gain error, largest over 64 codes (dB)
-     - 0.5 or less at typ
+     - 0.5 or less
      - 0.015
      -
      -
      -
      - model against extracted core
+   * - Model high-pass corner at code 63 (kHz)
+     - 200 or less (own)
+     - 93.5
+     -
+     -
+     -
+     - model
    * - Logic bench failures
      - 0
      - 0
@@ -339,14 +387,14 @@ beside the transistors' 4.24 mV and 93.5 kHz. The model's pair noise is fitted t
      - logic simulation
    * - Setup slack, slow and fast, 5% derate (ns)
      - 0 or more
-     - 14.93
+     - 15.08
      -
      -
      -
      - routed sequencer
    * - Hold slack, slow and fast, 5% derate (ns)
      - 0 or more
-     - 0.131
+     - 0.137
      -
      -
      -
@@ -375,7 +423,9 @@ Curves
 The curves below are made by ``make datasheet`` (scripts/plot_datasheet.py) from the records of
 its runs at typ (tt, 1.8 V, 27 C) on main dc0454f, with pga_core extracted. The offset histogram
 comes from the 300-sample offset run of make montecarlo at typ with the offset bench of main
-8d5cf1c, whose circuit and bench are those of dc0454f.
+8d5cf1c, whose circuit and bench are those of dc0454f. They were not made again for main
+208d9e5, whose circuit differs in the release order, the power-down keeper and the drawn core,
+except the layout picture, which shows the core of 208d9e5.
 
 .. figure:: datasheet_gain_frequency.png
 
