@@ -148,7 +148,7 @@ the cost of CI, which had to fall before more benches could be added.
        down while vtop is high.
      - rows vbc_wake and vbc_function (0.3 V) and iin_wake and iin_function (50 uA) at every
        corner, through every entry and release of both benches, the wake rows on 20 mismatch
-       samples
+       samples: 0.289 V and 8.3 uA at worst in the clean-clone CI run of 208d9e5
    * - A delayed copy of pdh on the tail switch would also delay the tail's turn-off, so the
        tail would outlast the pass device at every entry.
      - high
@@ -161,7 +161,8 @@ the cost of CI, which had to fall before more benches could be added.
      - The core brings out the feed device's drain (feed_drain) beside the followers' collector
        node (feed), and pga joins them.
      - stab bench, probing between the two pins at code 0, code 63, a static 0.3 V overdrive and
-       with the followers cut off, row feed_stability (45 degrees or more, every corner)
+       with the followers cut off, row feed_stability (45 degrees or more, every corner): 79.9
+       degrees at worst in the run of 208d9e5
    * - The wake figure was the output at the single instant 1 us after release, so an output
        passing through the band then and leaving it later passed.
      - medium
@@ -204,18 +205,20 @@ the cost of CI, which had to fall before more benches could be added.
    * - Power-down current at ff, 1.9 V, 125 C was 1.848 uA against 2 uA, 1.787 uA on dvdd.
      - medium
      - Thick-oxide input inverters in the level shifters, and no clock tree on gclk.
-     - row pd_current_margin (1.6 uA at 125 C, every corner)
+     - row pd_current_margin (1.6 uA at 125 C, every corner): 1.570 uA at fast_cold in the run
+       of 208d9e5
    * - The pass device's VDS was printed and never judged, and the mode check read only one of
        the servo's two mode nodes.
      - low
      - A row on the pass device's VDS, and both mode nodes read.
-     - row pass_headroom (0.12 V, every corner, all codes); wake and function benches and the
-       tests of their mode check
+     - row pass_headroom (0.12 V, every corner, all codes): 0.182 V at worst in the run of
+       208d9e5; wake and function benches and the tests of their mode check
    * - CI took 23.7 to 33.7 minutes and about 225 CPU-minutes, too long for a two-core machine
        and for the benches still to come.
      - medium
-     - The headroom bench steps the codes in a transient, the p1db bench runs fewer and shorter
-       records, and the wake, function and overdrive benches take fewer time steps (a clock
-       only around each count, the analog trtol, longer step limits where the output moves
-       slowly).
-     - the clean-clone .ci/run recorded in the README
+     - Not yet mended. The headroom bench steps the codes in a transient, the p1db bench runs
+       fewer and shorter records, and the wake and function benches run the clock only around
+       each count, but the longer time steps that would cut the wake and overdrive runs by a
+       third stopped at fast_cold, and the new rows and states add runs.
+     - the clean-clone .ci/run of 208d9e5: 38.7 minutes and 247 CPU-minutes, listed in
+       signoff/pending
