@@ -206,7 +206,9 @@ That is more than the 22 minutes and 120 CPU-minutes that CI is meant to take, a
 26.1 minutes of the earlier clean-clone run of dc0454f, so it stands in signoff/pending. The table
 gives each bench's share in the run of 208d9e5, taken from its run folders' times under the full
 load of eight parallel runs, beside a single run of the same bench before and after this
-revision at typ on a loaded machine (CPU user time).
+revision at typ on a loaded machine (CPU user time). The single runs were made on 2026-12-21 with
+`signoff sim`, or with the deck that it writes run alone, before on main 1b97935 and after on
+the commit that made each change.
 
 | bench | runs in CI | minutes in CI | one run before | one run after | change |
 | --- | --- | --- | --- | --- | --- |
