@@ -1,11 +1,11 @@
-.subckt pga_buf cp cn outp outn vtop feed_drain feed nb_buf pdhb avdd vss
+.subckt pga_buf cp cn outp outn vtop feed_drain feed nb_buf nb_fol fg pdhb avdd vss
 
 * emitter followers
 * nothing pulls the outputs down in power-down, so the inputs' junction path ends on the loads' capacitance
 xqfp feed cp outp vss npn13G2 Nx=2 ; 0.35 mA, low density keeps vbe and self-heating small
 xqfn feed cn outn vss npn13G2 Nx=2 ; 0.35 mA, low density keeps vbe and self-heating small
-xmsp outp nb_buf vss vss sg13_hv_nmos w=192u l=1u ng=24 ad=36.48p as=38.88p pd=201.1u ps=217.7u ; 48 units, 0.35 mA at the output vds
-xmsn outn nb_buf vss vss sg13_hv_nmos w=192u l=1u ng=24 ad=36.48p as=38.88p pd=201.1u ps=217.7u ; 48 units, 0.35 mA at the output vds
+xmsp outp nb_fol vss vss sg13_hv_nmos w=192u l=1u ng=24 ad=36.48p as=38.88p pd=201.1u ps=217.7u ; 48 units, 0.35 mA at the output vds
+xmsn outn nb_fol vss vss sg13_hv_nmos w=192u l=1u ng=24 ad=36.48p as=38.88p pd=201.1u ps=217.7u ; 48 units, 0.35 mA at the output vds
 
 * follower collector feed
 * a flipped voltage follower holds the feed one replica drop (0.2 V) below vtop whatever the

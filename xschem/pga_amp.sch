@@ -120,6 +120,8 @@ C {lab_pin.sym} 900 810 0 1 {name=l_xcore_cn lab=cn}
 C {lab_pin.sym} 900 830 0 1 {name=l_xcore_vtop lab=vtop}
 C {lab_pin.sym} 900 850 0 1 {name=l_xcore_tail lab=tail}
 C {lab_pin.sym} 700 790 0 0 {name=l_xcore_nb_buf lab=nb_buf}
+C {lab_pin.sym} 840 910 0 0 {name=l_xcore_nb_fol lab=nb_buf}
+C {lab_pin.sym} 900 870 0 1 {name=l_xcore_fg lab=fg}
 C {lab_pin.sym} 700 810 0 0 {name=l_xcore_feed_drain lab=feed_drain}
 C {lab_pin.sym} 700 830 0 0 {name=l_xcore_feed lab=feed}
 C {lab_pin.sym} 700 850 0 0 {name=l_xcore_pdhb lab=pdhb}

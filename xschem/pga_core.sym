@@ -35,6 +35,12 @@ T {tail} 75 44 0 1 0.15 0.15 {}
 B 5 -102.5 -12.5 -97.5 -7.5 {name=nb_buf dir=in}
 L 4 -100 -10 -80 -10 {}
 T {nb_buf} -75 -16 0 0 0.15 0.15 {}
+B 5 37.5 107.5 42.5 112.5 {name=nb_fol dir=in}
+L 4 40 90 40 110 {}
+T {nb_fol} 43 74 0 0 0.15 0.15 {}
+B 5 97.5 67.5 102.5 72.5 {name=fg dir=out}
+L 4 80 70 100 70 {}
+T {fg} 75 64 0 1 0.15 0.15 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=feed_drain dir=out}
 L 4 -100 10 -80 10 {}
 T {feed_drain} -75 4 0 0 0.15 0.15 {}

@@ -32,7 +32,7 @@ xmbias_off nb_buf pdh vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p p
 * the tail copies the diode current (code+2) times, so it is exact at dc and wakes with the line
 ftail tail vss vdiode {code+2}
 
-xcore inp inn outp outn cp cn vtop tail nb_buf feed feed pdhb vtop avdd vss pga_core
+xcore inp inn outp outn cp cn vtop tail nb_buf nb_buf fg feed feed pdhb vtop avdd vss pga_core
 cloadp outp vss 1p
 cloadn outn vss 1p
 
@@ -47,7 +47,7 @@ xmdiodea diodea nba vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.6
 xmbias_offa nba pdh vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 ftaila taila vss vdiodea {code+2}
 xgaina inpa inna cpa cna vtopa taila vss pga_gain
-xbufa cpa cna outpa outna vdrva feeda feeda nba pdhb avdd_probe vss pga_buf
+xbufa cpa cna outpa outna vdrva feeda feeda nba nba fga pdhb avdd_probe vss pga_buf
 vprobea vtopa vdrva dc 0 ac 1
 cloadpa outpa vss 1p
 cloadna outna vss 1p
@@ -60,7 +60,7 @@ xmdiodeb diodeb nbb vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.6
 xmbias_offb nbb pdh vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 ftailb tailb vss vdiodeb {code+2}
 xgainb inpb innb cpb cnb vtopb tailb vss pga_gain
-xbufb cpb cnb outpb outnb vdrvb feedb feedb nbb pdhb avdd_probe vss pga_buf
+xbufb cpb cnb outpb outnb vdrvb feedb feedb nbb nbb fgb pdhb avdd_probe vss pga_buf
 vprobeb vtopb vdrvb dc 0 ac 0
 iprobeb 0 vtopb dc 0 ac 1
 cloadpb outpb vss 1p

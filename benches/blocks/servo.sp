@@ -33,7 +33,7 @@ vsn sn 0 dc 1.15 ac -0.5
 rsp sp inp 50
 rsn sn inn 50
 itail tail 0 pwl(0 0 60n 0 160n 520u)
-xcore inp inn outp outn cp cn vtop tail nb_buf feed feed pdhb vtop avdd 0 pga_core
+xcore inp inn outp outn cp cn vtop tail nb_buf nb_buf fg feed feed pdhb vtop avdd 0 pga_core
 cloadp outp 0 1p
 cloadn outn 0 1p
 iimbp cp 0 20u
@@ -48,7 +48,7 @@ vsq sq 0 1.15
 rspl sq linp 50
 rsnl sq linn 50
 itaill ltail 0 pwl(0 0 60n 0 160n 520u)
-xcorel linp linn loutp loutn lcp lcn lvtop ltail nb_buf lfeed lfeed pdhb lvtop avdd 0 pga_core
+xcorel linp linn loutp loutn lcp lcn lvtop ltail nb_buf nb_buf lfg lfeed lfeed pdhb lvtop avdd 0 pga_core
 cloadpl loutp 0 1p
 cloadnl loutn 0 1p
 iimblp lcp 0 20u

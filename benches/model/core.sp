@@ -21,7 +21,7 @@ iinjp 0 cp dc 0 ac 0
 iinjn 0 cn dc 0 ac 0 180
 
 * vload joins vtop, as in pga
-xcore inp inn outp outn cp cn vtop tail nb_buf feed feed pdhb vtop avdd 0 pga_core
+xcore inp inn outp outn cp cn vtop tail nb_buf nb_buf fg feed feed pdhb vtop avdd 0 pga_core
 cadcp outp 0 1p
 cadcn outn 0 1p
 
