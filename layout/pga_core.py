@@ -250,8 +250,8 @@ sink_x = SENSE_X + 3.0
 for sign, order in ((1, "pnnp"), (-1, "nppn")):
     buses = {"vss": ("Metal2", 0.8, 0.6), "outp": ("Metal3", out_track[("p", sign)] - SINK_INNER),
              "outn": ("Metal3", out_track[("n", sign)] - SINK_INNER)}
-    units = [("nb_buf", "out" + side, "vss") for side in order]
-    sink_end = mos_row("nmosHV", 48, 1, 6, sink_x, sign * SINK_INNER, sign, units, buses, {"nb_buf": ("Metal1", 0)})
+    units = [("nb_fol", "out" + side, "vss") for side in order]
+    sink_end = mos_row("nmosHV", 48, 1, 6, sink_x, sign * SINK_INNER, sign, units, buses, {"nb_fol": ("Metal1", 0)})
 ptap(sink_x, -0.39, sink_end, 0.39)
 for x in (sink_x - 0.5, sink_end + 0.5):
     vwire("Metal2", x, -SINK_INNER - 1.1, SINK_INNER + 1.1, 0.6)
@@ -323,14 +323,15 @@ via("Metal2", "Metal3", SENSE_X, -0.7)
 hwire("Metal2", JOIN_LEFT + 0.3, AMP_X, -0.7)
 via("Metal2", "Metal3", JOIN_LEFT + 0.5, -0.7)
 
-# nb_buf
+# nb_fol, the sinks' own gate line, out to the bottom edge
 NB_X = sink_x - 0.5
 for sign in (1, -1):
     hwire("Metal1", NB_X - 0.2, sink_x + 0.5, sign * (SINK_INNER + 8.4), 0.3)
     via("Metal1", "Metal4", NB_X, sign * (SINK_INNER + 8.4))
-vwire("Metal4", NB_X, -11.4, SINK_INNER + 8.4)
-via("Metal3", "Metal4", NB_X, -11.4)
-hwire("Metal3", NB_X, AMP_X + 0.8, -11.4)
+vwire("Metal4", NB_X, -18.2, SINK_INNER + 8.4)
+
+# nb_buf
+hwire("Metal3", NB_X + 0.5, AMP_X + 0.8, -11.4)
 via("Metal1", "Metal3", AMP_X + 0.8, -11.4)
 
 # substrate ties
@@ -389,7 +390,7 @@ hwire("Metal3", BIAS_END, FG_X + 0.2, -4.7)
 hwire("Metal3", REP_END, FG_X + 0.2, 7.1)
 for y in (-4.7, 7.1):
     via("Metal3", "Metal4", FG_X, y)
-vwire("Metal4", FG_X, -4.7, 7.1)
+vwire("Metal4", FG_X, -4.7, AVDD_TOP)
 hwire("Metal3", BIAS_END, RG_X + 0.2, -3.5)
 via("Metal3", "Metal4", RG_X, -3.5)
 
@@ -553,6 +554,8 @@ label("Metal3", "vload", left, 0)
 label("Metal3", "outp", sink_end - 0.2, FOLLOWER_Y)
 label("Metal3", "outn", sink_end - 0.2, -FOLLOWER_Y)
 label("Metal3", "nb_buf", NB_X + 1.0, -11.4)
+label("Metal4", "nb_fol", NB_X, -17.9)
+label("Metal4", "fg", FG_X, AVDD_TOP - 0.3)
 label("Metal5", "feed", REG_X + 0.5, 0)
 label("Metal5", "feed_drain", REG_X + 0.5, 3.5)
 label("Metal2", "pdhb", MOFF_END, 7.0 - 3.3)
