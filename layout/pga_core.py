@@ -25,7 +25,7 @@ def pcell(name, **params):
 
 def place(name, x, y, mirror=False, rotation=0, **params):
     cell = pcell(name, **params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, mirror, x, y)))
+    return top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, mirror, x, y)))
 
 
 def rect(layer, x1, y1, x2, y2):
@@ -102,24 +102,40 @@ def mos_row(kind, w, l, ng, x, y0, sign, units, buses, gates, gap=0.5):
     return end
 
 
-def check_pair(upper, lower, per_side=8):
-    """Common-centroid order of the pair, which LVS can't see because it merges each side's instances."""
+GRID = 0.005
+
+
+def check_order(block, upper, lower, sides, per_side, drawn, palindromes=True):
+    """Common-centroid order of a matched block, which LVS can't see because it merges each side's devices.
+
+    drawn holds (side, instance) as placed, so the centroids are those of the layout, not of the strings."""
     problems = []
     if len(upper) != len(lower):
         problems.append(f"rows of {len(upper)} and {len(lower)} columns")
     for column, pair in enumerate(zip(upper, lower)):
-        if pair not in (("A", "B"), ("B", "A"), ("D", "D")):
+        if pair not in (sides, sides[::-1], ("D", "D")):
             problems.append(f"column {column} holds {pair[0]} over {pair[1]}")
     for name, row in (("upper", upper), ("lower", lower)):
         active = row.strip("D")
-        if "D" in active or active != active[::-1]:
+        if "D" in active or palindromes and active != active[::-1]:
             problems.append(f"{name} row {active} is no palindrome of active devices")
-    for side in "AB":
-        count = (upper + lower).count(side)
-        if count != per_side:
-            problems.append(f"{count} instances on side {side}")
+    centroids = {}
+    for side in sides:
+        centres = [instance.dbbox().center() for drawn_side, instance in drawn if drawn_side == side]
+        if len(centres) != per_side:
+            problems.append(f"{len(centres)} instances on side {side}")
+        if centres:
+            centroids[side] = (sum(point.x for point in centres) / len(centres),
+                               sum(point.y for point in centres) / len(centres))
+    if len(centroids) == 2:
+        (ax, ay), (bx, by) = centroids[sides[0]], centroids[sides[1]]
+        if abs(ax - bx) > GRID or abs(ay - by) > GRID:
+            problems.append(f"centroid of {sides[0]} at ({ax:.3f}, {ay:.3f}) um and of {sides[1]} at "
+                            f"({bx:.3f}, {by:.3f}) um")
     if problems:
-        sys.exit("pga_core: pair order broken: " + ", ".join(problems))
+        sys.exit(f"pga_core: {block} order broken: " + ", ".join(problems))
+    shown = [f"{side} ({round(x, 3) + 0.0:.3f}, {round(y, 3) + 0.0:.3f})" for side, (x, y) in centroids.items()]
+    print(f"pga_core: {block} centroids {', '.join(shown)} um")
 
 
 # input pair, lower row mirrored about y = 0; A is the cp side (base inn), B the cn side
@@ -129,11 +145,11 @@ upper = "DABBAABBAD"
 lower = "DBAABBAABD"
 collector = {("A", 1): 5.53, ("B", 1): 7.93, ("B", -1): -5.53, ("A", -1): -7.93}
 base = {"A": 0.9, "B": -0.9}
-check_pair(upper, lower)
+pair = []
 for column, sides in enumerate(zip(upper, lower)):
     x = column * NPN_PITCH
     for side, sign in zip(sides, (1, -1)):
-        place("npn13G2", x, sign * ROW, mirror=sign < 0, Nx=1)
+        pair.append((side, place("npn13G2", x, sign * ROW, mirror=sign < 0, Nx=1)))
         if side == "D":
             rect("Metal1", x - 0.975, sign * (ROW - 1.26), x + 0.975, sign * (ROW + 1.25))
             hwire("Metal1", x, x - 4.4 if column == 0 else x + 4.4, sign * ROW, 0.6)
@@ -154,6 +170,8 @@ for column, sides in enumerate(zip(upper, lower)):
         stub = x if near else x - 0.5 * sign
         vwire("Metal1", stub, sign * (ROW - 1.14), target, 0.3)
         via("Metal1", "Metal2", stub, target)
+
+check_order("pair", upper, lower, ("A", "B"), 8, pair)
 
 last = (len(upper) - 2) * NPN_PITCH
 for sign in (1, -1):
@@ -180,16 +198,21 @@ for x, y in ((CP_X, collector[("A", 1)]), (CP_X, collector[("A", -1)]), (CN_X, c
 vwire("Metal4", CP_X, collector[("A", -1)], CP_Y)
 vwire("Metal4", CN_X, -CP_Y, collector[("B", 1)])
 
-# loads: rn1 rp2 over rp1 rn2, dummies at the ends
+# loads: rn1 rp2 over rp1 rn2, dummies at the ends; P is the cp side, N the cn side
 LOAD_PITCH = 3.2
 LOAD_INNER = 1.6
-load_x = [CN_X + 1.2 + index * LOAD_PITCH for index in range(4)]
+load_upper = "DNPD"
+load_lower = "DPND"
+load_x = [CN_X + 1.2 + index * LOAD_PITCH for index in range(len(load_upper))]
+loads = []
 for index, x in enumerate(load_x):
-    for sign in (1, -1):
-        place("rppd", x, sign * LOAD_INNER, mirror=sign < 0, w="2u", l="4.65u", b=0)
-    if index in (0, 3):
+    for sign, row in ((1, load_upper), (-1, load_lower)):
+        loads.append((row[index], place("rppd", x, sign * LOAD_INNER, mirror=sign < 0, w="2u", l="4.65u", b=0)))
+    if load_upper[index] == "D":
         vwire("Metal1", x + 1.0, -LOAD_INNER - 4.93, LOAD_INNER + 4.93, 0.6)
         hwire("Metal1", x + 1.0, pair_right + 0.6 if index == 0 else x + 4.0, 0, 0.6)
+# the loads' cross quad is no palindrome, and its centroids alone hold it
+check_order("load", load_upper, load_lower, ("P", "N"), 2, loads, palindromes=False)
 head = LOAD_INNER - 0.28
 tip = LOAD_INNER + 4.93
 left, right = load_x[1] + 1.0, load_x[2] + 1.0
