@@ -9,10 +9,15 @@ class FigureError(Exception):
     pass
 
 
-TIMING_KEYS = ("setup_slack_ns", "hold_slack_ns", "antenna_violations", "timing_derate_early", "timing_derate_late")
+TIMING_KEYS = ("setup_slack_ns", "hold_slack_ns", "antenna_violations")
 
 # the specification's 5% derate on both sides of every path
 DERATE = 0.05
+
+# what a set_timing_derate line may narrow; a delay that no line covers keeps a factor of 1
+DERATE_SCOPES = {"-cell_delay": "delay", "-net_delay": "delay", "-clock": "path", "-data": "path",
+                 "-rise": "edge", "-fall": "edge"}
+DERATE_IGNORED = ("-cell_check", "-static", "-dynamic")
 
 # OpenSTA reports a slack of about 1e30 where no path is constrained
 LARGEST_SLACK_NS = 1e6
@@ -54,7 +59,7 @@ def parse_timing(text, source="timing log"):
     for key in ("setup_slack_ns", "hold_slack_ns"):
         if abs(values[key]) >= LARGEST_SLACK_NS:
             raise FigureError(f"{source}: {key} is {values[key]:g}, so no path was timed")
-    early, late = values.pop("timing_derate_early"), values.pop("timing_derate_late")
+    early, late = parse_derate(text, source)
     if not (0 < early <= 1 - DERATE + 1e-9 and late >= 1 + DERATE - 1e-9):
         raise FigureError(f"{source}: derate early {early:g} and late {late:g}, not {DERATE:.0%} or more")
     antennas = values["antenna_violations"]
@@ -62,6 +67,47 @@ def parse_timing(text, source="timing log"):
         raise FigureError(f"{source}: antenna_violations is {antennas:g}")
     values["antenna_violations"] = int(antennas)
     return values
+
+
+def parse_derate(text, source="timing log"):
+    """Weakest early and late derate over cell and net delays, clock and data paths and both edges,
+    from the set_timing_derate lines that the timer wrote back."""
+    factors = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "timer_derate":
+            continue
+        try:
+            value = float(words[-1])
+        except ValueError as error:
+            raise FigureError(f"{source}: cannot read '{line.strip()}'") from error
+        if len(words) < 2 or not math.isfinite(value):
+            raise FigureError(f"{source}: cannot read '{line.strip()}'")
+        chosen = {"delay": set(), "path": set(), "edge": set(), "side": set()}
+        checks_only = False
+        for option in words[1:-1]:
+            if option in DERATE_SCOPES:
+                chosen[DERATE_SCOPES[option]].add(option)
+            elif option in ("-early", "-late"):
+                chosen["side"].add(option)
+            elif option == "-cell_check":
+                checks_only = True
+            elif option not in DERATE_IGNORED:
+                raise FigureError(f"{source}: cannot read '{line.strip()}'")
+        if checks_only and not chosen["delay"]:
+            continue
+        for delay in chosen["delay"] or ("-cell_delay", "-net_delay"):
+            for path in chosen["path"] or ("-clock", "-data"):
+                for edge in chosen["edge"] or ("-rise", "-fall"):
+                    for side in chosen["side"] or ("-early", "-late"):
+                        factors[(delay, path, edge, side)] = value
+    if not factors:
+        raise FigureError(f"{source}: the timer holds no timing derate")
+    every = [(delay, path, edge) for delay in ("-cell_delay", "-net_delay") for path in ("-clock", "-data")
+             for edge in ("-rise", "-fall")]
+    early = max(factors.get((*scope, "-early"), 1.0) for scope in every)
+    late = min(factors.get((*scope, "-late"), 1.0) for scope in every)
+    return early, late
 
 
 def count_drc(text, source="DRC report"):

@@ -18,7 +18,7 @@ def read(name):
 
 
 ANNOTATED = "Found 0 unannotated drivers.\nFound 0 partially unannotated drivers.\n"
-DERATED = "timing_derate_early 0.95\ntiming_derate_late 1.05\n"
+DERATED = "timer_derate -early 0.9500\ntimer_derate -late 1.0500\n"
 
 
 def timing(setup, hold, antennas=0, annotation=ANNOTATED, derate=DERATED):
@@ -29,8 +29,8 @@ def timing(setup, hold, antennas=0, annotation=ANNOTATED, derate=DERATED):
 
 def test_timing_log():
     values = figures.parse_timing(read("flow_timing_slow.log"))
-    assert values["setup_slack_ns"] == pytest.approx(14.8164, abs=1e-4)
-    assert values["hold_slack_ns"] == pytest.approx(0.2953, abs=1e-4)
+    assert values["setup_slack_ns"] == pytest.approx(15.0758, abs=1e-4)
+    assert values["hold_slack_ns"] == pytest.approx(0.3243, abs=1e-4)
     assert values["antenna_violations"] == 0
 
 
@@ -57,23 +57,60 @@ def test_timing_without_routed_parasitics_fails(annotation):
 
 
 @pytest.mark.parametrize("derate", [
-    "", "timing_derate_early 0.95\n", "timing_derate_late 1.05\n", "timing_derate_early 1\ntiming_derate_late 1\n",
-    "timing_derate_early 0.98\ntiming_derate_late 1.05\n", "timing_derate_early 0.95\ntiming_derate_late 1.02\n",
-    "timing_derate_early 1.05\ntiming_derate_late 0.95\n", "timing_derate_early 0\ntiming_derate_late 1.05\n",
-    "timing_derate_early x\ntiming_derate_late 1.05\n", DERATED + DERATED])
+    "", "timer_derate -early 0.95\n", "timer_derate -late 1.05\n", "timer_derate -early 1\ntimer_derate -late 1\n",
+    "timer_derate -early 0.98\ntimer_derate -late 1.05\n", "timer_derate -early 0.95\ntimer_derate -late 1.02\n",
+    "timer_derate -early 1.05\ntimer_derate -late 0.95\n", "timer_derate -early 0\ntimer_derate -late 1.05\n",
+    "timer_derate -early x\ntimer_derate -late 1.05\n", "timer_derate -early 0.95 -sideways\ntimer_derate -late 1.05\n",
+    "timer_derate\ntimer_derate -late 1.05\n"])
 def test_timing_without_the_derate_fails(derate):
     with pytest.raises(FigureError):
         figures.parse_timing(timing(1.0, 0.1, derate=derate))
 
 
+def test_script_variables_alone_are_no_derate():
+    with pytest.raises(FigureError, match="holds no timing derate"):
+        figures.parse_timing(timing(1.0, 0.1, derate="timing_derate_early 0.95\ntiming_derate_late 1.05\n"))
+
+
 def test_larger_derate_is_accepted():
-    values = figures.parse_timing(timing(1.0, 0.1, derate="timing_derate_early 0.9\ntiming_derate_late 1.1\n"))
+    values = figures.parse_timing(timing(1.0, 0.1, derate="timer_derate -early 0.9000\ntimer_derate -late 1.1000\n"))
     assert values == {"setup_slack_ns": 1.0, "hold_slack_ns": 0.1, "antenna_violations": 0}
 
 
+# write_sdc splits a derate by delay kind, path and edge where they differ
+def test_derate_by_kind_takes_the_weakest():
+    lines = ("timer_derate -cell_delay -early 0.9500\ntimer_derate -net_delay -early 0.9700\n"
+             "timer_derate -cell_delay -late 1.0800\ntimer_derate -net_delay -late 1.0500\n")
+    assert figures.parse_derate(lines) == (pytest.approx(0.97), pytest.approx(1.05))
+    lines = lines.replace("0.9500", "X").replace("0.9700", "0.9500").replace("X", "0.9700")
+    lines = lines.replace("1.0800", "X").replace("1.0500", "1.0800").replace("X", "1.0500")
+    assert figures.parse_derate(lines) == (pytest.approx(0.97), pytest.approx(1.05))
+
+
+@pytest.mark.parametrize("lines", [
+    "timer_derate -cell_delay -early 0.9500\ntimer_derate -late 1.0500\n",
+    "timer_derate -early 0.9500\ntimer_derate -net_delay -late -data 1.0500\n",
+    "timer_derate -early -rise 0.9500\ntimer_derate -late 1.0500\n",
+    "timer_derate -early 0.9500\ntimer_derate -cell_check -late 1.0500\n"])
+def test_derate_on_part_of_the_delays_fails(lines):
+    with pytest.raises(FigureError, match="derate"):
+        figures.parse_timing(timing(1.0, 0.1, derate=lines))
+
+
+def test_derate_on_every_part_passes():
+    lines = "".join(f"timer_derate {kind} -early {path} 0.9500\ntimer_derate {kind} -late {path} 1.0500\n"
+                    for kind in ("-cell_delay", "-net_delay") for path in ("-clock", "-data"))
+    assert figures.parse_derate(lines) == (pytest.approx(0.95), pytest.approx(1.05))
+
+
 def test_log_without_derate_fails():
-    with pytest.raises(FigureError, match="timing_derate"):
+    with pytest.raises(FigureError, match="derate"):
         figures.parse_timing(read("flow_timing_no_derate.log"))
+
+
+def test_log_of_a_timer_without_derate_fails():
+    with pytest.raises(FigureError, match="holds no timing derate"):
+        figures.parse_timing(read("flow_timing_derate_unset.log"))
 
 
 # corners together
@@ -137,8 +174,8 @@ def arguments(drc="flow_route_drc.rpt", metrics="flow_route.json"):
 def test_command_prints_the_figures(capsys):
     assert figures.main(arguments()) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert "setup_slack_ns = 14.8164" in lines
-    assert "hold_slack_ns = 0.1282" in lines
+    assert "setup_slack_ns = 15.0758" in lines
+    assert "hold_slack_ns = 0.1372" in lines
     assert "route_violations = 2" in lines
 
 
@@ -161,7 +198,7 @@ def test_command_fails_on_a_missing_report(tmp_path, capsys):
 @pytest.mark.parametrize("corner", ["slow", "fast"])
 def test_command_fails_without_figures_when_one_log_lacks_the_derate(capsys, corner):
     logs = {"slow": case("flow_timing_slow.log"), "fast": case("flow_timing_fast.log")}
-    logs[corner] = case("flow_timing_no_derate.log")
+    logs[corner] = case("flow_timing_derate_unset.log")
     status = figures.main(["--timing", "slow=" + logs["slow"], "fast=" + logs["fast"], "--drc",
                            case("flow_route_drc.rpt"), "--route-metrics", case("flow_route.json")])
     assert status == 1
