@@ -127,14 +127,13 @@ datasheet: all
 
 # the pass device's VDS at fast_cold, code 63, on the core extracted with capacitance only and with wire
 # resistance too, between the pins and across the device, outside CI (doc/verification.rst)
+# it fails past 10 mV across the device, and prints the reference's Kelvin tap against the pass device's source
 RC_HEADROOM := build/rc_headroom
-RC_POST := spec/core/fast_cold/post.log
+RC_RUN := spec/core/fast_cold
 
 .PHONY: rc-headroom
 rc-headroom: all
 	signoff sim signoff/pga_core.toml core --corner fast_cold --out $(RC_HEADROOM)/c
 	signoff sim sweeps/rc_headroom.toml core --corner fast_cold --out $(RC_HEADROOM)/rc
-	grep '^vds_pass' $(RC_HEADROOM)/c/$(RC_POST) > $(RC_HEADROOM)/c.txt
-	grep '^vds_pass' $(RC_HEADROOM)/rc/$(RC_POST) > $(RC_HEADROOM)/rc.txt
-	@echo "capacitance only | resistance and capacitance"
-	@paste -d '|' $(RC_HEADROOM)/c.txt $(RC_HEADROOM)/rc.txt
+	$(PYTHON) -m measure.extracted --netlist $(RC_HEADROOM)/rc/$(RC_RUN)/cells.spice headroom --limit-mv 10 \
+	  $(RC_HEADROOM)/c/$(RC_RUN)/post.log $(RC_HEADROOM)/rc/$(RC_RUN)/post.log $(RC_HEADROOM)/rc/$(RC_RUN)/core_op.raw

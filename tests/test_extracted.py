@@ -113,3 +113,55 @@ def test_pass_device_refuses_a_sweep_and_a_garbled_file(tmp_path):
     cut = tmp_path / "cut.raw"
     cut.write_text(open(RAW).read().rsplit("\n", 3)[0] + "\n")
     assert extracted.main(["--netlist", NETLIST, "pass", str(cut)]) == 1
+
+
+# headroom with wire resistance
+
+HEADROOM_C = os.path.join(CASES, "extracted_headroom_c.log")
+HEADROOM_RC = os.path.join(CASES, "extracted_headroom_rc.log")
+
+
+def headroom(capacitance=HEADROOM_C, resistance=HEADROOM_RC, raw=RAW, *options):
+    return extracted.main(["--netlist", NETLIST, "headroom", str(capacitance), str(resistance), str(raw), *options])
+
+
+def test_headroom_loss_and_tap_within_the_limit(capsys):
+    assert headroom() == 0
+    figures = printed(capsys)
+    assert figures["vds_pass_device_c_v"] == pytest.approx(0.1818)
+    assert figures["vds_pass_device_rc_v"] == pytest.approx(0.1760)
+    assert figures["vds_pass_pins_rc_v"] == pytest.approx(0.1773)
+    assert figures["vds_pass_device_loss_mv"] == pytest.approx(5.8)
+    assert figures["reference_tap_mv"] == pytest.approx(-2.0)
+
+
+def test_headroom_fails_past_the_limit_in_either_direction(tmp_path, capsys):
+    low = tmp_path / "low.log"
+    low.write_text(open(HEADROOM_RC).read().replace("vds_pass_device_v = 0.1760", "vds_pass_device_v = 0.1700"))
+    assert headroom(resistance=low) == 1
+    assert printed(capsys)["vds_pass_device_loss_mv"] == pytest.approx(11.8)
+    assert headroom(HEADROOM_RC, HEADROOM_C, RAW, "--limit-mv", "5") == 1
+    assert printed(capsys)["vds_pass_device_loss_mv"] == pytest.approx(-5.8)
+    assert headroom(HEADROOM_RC, HEADROOM_C) == 0
+
+
+def test_headroom_fails_on_a_missing_or_garbled_figure(tmp_path):
+    text = open(HEADROOM_RC).read()
+    missing = tmp_path / "missing.log"
+    missing.write_text(text.replace("vds_pass_device_v = 0.1760\n", ""))
+    assert headroom(resistance=missing) == 1
+    assert headroom(capacitance=missing) == 1
+    garbled = tmp_path / "garbled.log"
+    garbled.write_text(text.replace("vds_pass_device_v = 0.1760", "vds_pass_device_v = nothing"))
+    assert headroom(resistance=garbled) == 1
+    twice = tmp_path / "twice.log"
+    twice.write_text(text + "vds_pass_device_v = 0.1790\n")
+    assert headroom(resistance=twice) == 1
+    assert headroom(resistance=tmp_path / "none.log") == 1
+
+
+def test_headroom_fails_without_the_reference_tap(tmp_path):
+    assert headroom(HEADROOM_C, HEADROOM_RC, RAW, "--reference", "xbuf_mir") == 1
+    short = tmp_path / "short.raw"
+    short.write_text(open(RAW).read().replace("v(xdut.xcore.avdd__label1xt3)", "v(xdut.xcore.elsewhere)"))
+    assert headroom(raw=short) == 1
