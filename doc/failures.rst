@@ -240,6 +240,32 @@ Bias row's vss vertical widened into a via pad (M2.b)
    Widening the error amplifier's vss vertical to 0.8 um brought it 0.05 um from the ref bus's
    via pad. The vertical stays 0.4 um, and the bias row's bus was widened instead.
 
+Order check blind to a pair split between its rows
+   The layout script tested only the pair's columns, so an upper row DAAAAAAAAD over DBBBBBBBBD
+   passed it, LVS and the wiring rows, and the load segments' order was not checked at all. The
+   script now takes each side's centroid from the placed instances' bounding boxes in both axes
+   and requires them equal within 0.005 um, for the pair and for the loads. The pair's sides
+   both sit at (30.150, 0.000) um and the loads' at (74.000, 0.000) um (make layout at 0209e49).
+
+Load check refused the loads' own cross quad
+   The first version applied the pair's palindrome rule to the loads, whose active columns read
+   NP over PN (make layout: "load order broken: upper row NP is no palindrome of active
+   devices"). The rule now applies to the pair only, and the centroids alone hold the loads.
+
+Order slip that keeps the centroids
+   A lower row DABABBAABD under its complementary upper row leaves both sides' centroids equal,
+   because complementary columns always give equal x centroids, and the y centroids agree while
+   each row holds four instances of each side. Only the palindrome rule refuses it, so it cannot
+   show the centroid check. The planted order slip (DABBBBBBAD over DBAAAAAABD) leaves two A in
+   the upper row and is refused with side A at (30.150, -1.778) um and side B at (30.150, 1.778)
+   um (faults of ``signoff run signoff/pga_core.toml``).
+
+Count slip refused before LVS
+   The planted pair fault typed seven A and nine B into the layout, which the script refuses
+   before LVS runs. The count slip is now planted in the schematic, with one cp-side
+   instance's collector on cn, and LVS refuses it ("npn13g2: 4 in the layout, 5 in the
+   schematic", faults of ``signoff run signoff/pga_core.toml``).
+
 Sequencer and its flow
 ----------------------
 
@@ -258,6 +284,24 @@ Flow figures did not require the derate
    Nothing in the timing logs showed the 5% derate, so a timing script that lost it would still
    have printed its slack. flow/timing.tcl prints the derate that it sets, and flow/figures.py
    fails on a log without it or with less than 5% on either side.
+
+Derate read from the script's variables
+   flow/timing.tcl printed its own Tcl variables, so the log read 0.95 and 1.05 whatever the
+   timer held. It now writes the timer's constraints with write_sdc and prints their
+   set_timing_derate lines, and flow/figures.py takes the weakest early and late factor over
+   cell and net delays, clock and data paths and both edges, and fails when the timer holds
+   none. make flow at 78b6fe4 reads back 0.95 and 1.05 at both corners.
+
+Derate deleted from the timing script still held
+   With set_timing_derate removed from flow/timing.tcl the timer still held 0.95 and 1.05,
+   because flow/constraint.sdc sets the same derate. The test case without a derate was run
+   with it removed from both, and its slow-corner setup slack is 15.110 ns against 15.076 ns.
+
+Two flows in one build folder
+   make rc-headroom depends on make all, which reran flow/run.sh after flow/timing.tcl changed,
+   while make flow ran in the same build/flow. The make flow run stopped at clock tree synthesis
+   (mv: cannot stat 4_1_cts.tmp.log). It passed when rerun alone, so only one target that
+   reaches the flow may run at a time in a worktree.
 
 Power-down current with little margin at ff
    The pd bench read 1.849 uA at fast_cold and 125 C. Split per cell in a copy of the bench
@@ -450,3 +494,11 @@ Servo filter fault caught only by a transistor row
    against 93.5 kHz without it (the model bench at typ on a copy with the fault's patch applied,
    and on the clean tree). The fault's note said that the corner rose tenfold, and now says
    threefold.
+
+make rc-headroom could not fail
+   The target pasted the pass device's two VDS figures and exited 0 whatever they were, and the
+   record gave a 0.6 mV figure for the reference mirror's sources that no run printed.
+   measure/extracted.py now compares the two runs, and the target fails when the least finger's
+   VDS moves more than 10 mV or a figure is missing. It prints the reference resistor's Kelvin
+   tap (-1.31 mV against the pass device's mean source), and the 0.6 mV figure left the record
+   (make rc-headroom at 0b256d0, 5.77 mV across the device).

@@ -576,8 +576,12 @@ CI extracts the drawn core with capacitance only. ``make rc-headroom`` extracts 
 with wire resistance (sweeps/rc_headroom.toml, parasitics = "rc") and runs the operating point
 of the core bench at fast_cold and code 63 on both extractions. measure/extracted.py reads the
 pass device's VDS between the core's avdd and vtop pins, and across each of its 48 fingers, whose
-terminals it finds in the extracted netlist by their gate net. The device's own VDS must stay
-within 10 mV of the capacitance-only figure.
+terminals it finds in the extracted netlist by their gate net. The device's own VDS (its least
+finger) must stay within 10 mV of the capacitance-only figure. The target fails past that, or
+when either run gives no figure.
+
+The target also prints the reference resistor's Kelvin tap, the voltage of the resistor's top
+against the mean source of the pass device's fingers on the extraction with wire resistance.
 
 .. list-table::
    :header-rows: 1
@@ -585,20 +589,31 @@ within 10 mV of the capacitance-only figure.
    * - Extraction
      - Between the pins (V)
      - Across the device, least finger (V)
-     - Across the device, mean (V)
    * - capacitance only
-     - 0.1818
      - 0.1818
      - 0.1818
    * - resistance and capacitance
      - 0.1773
      - 0.1760
-     - 0.1762
 
-The run is ``make rc-headroom`` on 2026-12-21 at commit 7328b3c (31 s). The device keeps
-5.8 mV less than with capacitance only, and 4.4 mV less between its pins. The earlier layout
-lost 72 mV across the device and 30 mV between the pins, and the figures were recovered by the
-following drawn paths:
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value (mV)
+     - Limit (mV)
+   * - loss across the device with wire resistance
+     - 5.77
+     - 10
+   * - reference tap against the pass device's mean source
+     - -1.31
+     - none
+
+The run is ``make rc-headroom`` on 2026-12-21 at commit 0b256d0, which exits 0. The device keeps
+5.8 mV less than with capacitance only, and 4.4 mV less between its pins. The tap joins the
+source buses at the device's end away from the avdd pin and sits 1.31 mV below their mean. The
+earlier layout lost 72 mV across the device and 30 mV between the pins, and the figures were
+recovered by the following drawn paths:
 
 - an avdd strap of Metal5, 3 um wide, along the top edge from the error amplifier over the feed
   regulator to the pass device, with via arrays down to the sources of the pass device and the
@@ -610,8 +625,9 @@ following drawn paths:
   and the load ends), on the feed device's drain and source, the followers' collectors and
   emitters, and the pass device's drains;
 - a vss strap of Metal5 along the bottom edge that carries the sinks' current to a pin at the
-  bias units, so that the reference mirror's sources sit within 0.6 mV of the pin.
+  bias units, so that the sinks' current passes no bias unit's source.
 
 With parasitics = "rc" the kit's rppd model takes postsim=1 and leaves the contact resistance to
 the extraction, which changes each resistor by a few ohms. The collectors' extracted wiring is
-18.6 fF on cp and on cn (the wiring bench of signoff/pga_core.toml).
+18.61 fF on cp and 18.65 fF on cn (the wiring bench in ``signoff run signoff/pga_core.toml``
+at the same commit).
