@@ -17,7 +17,7 @@ DERATE = 0.05
 # what a set_timing_derate line may narrow; a delay that no line covers keeps a factor of 1
 DERATE_SCOPES = {"-cell_delay": "delay", "-net_delay": "delay", "-clock": "path", "-data": "path",
                  "-rise": "edge", "-fall": "edge"}
-DERATE_IGNORED = ("-cell_check", "-static", "-dynamic")
+DERATE_IGNORED = ("-static", "-dynamic")
 
 # OpenSTA reports a slack of about 1e30 where no path is constrained
 LARGEST_SLACK_NS = 1e6
