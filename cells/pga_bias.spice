@@ -80,7 +80,7 @@ xbuf_dio0 nb_buf nb_buf vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd
 xbuf_dio1 nb_buf nb_buf vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; line unit, 8 uA
 xbuf_dio2 nb_buf nb_buf vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; line unit, 8 uA
 xbuf_dio3 nb_buf nb_buf vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; line unit, 8 uA
-xbuf_cap nb_buf vss cap_cmim w=18.2u l=18.2u ; 0.5 pF, slows the line to about 70 ns so the pass gate comes down with vtop at release
+xbuf_cap nb_buf vss cap_cmim w=40.8u l=40.8u ; 2.5 pF, slows the line to about 70 ns so the pass gate comes down with vtop at release; 2 pF of it stands in for the follower sinks' gates, now on nb_fol
 xbuf_off nb_buf pdh vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; small, only holds a gate node
 
 * nb_srv line
