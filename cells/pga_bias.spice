@@ -1,4 +1,4 @@
-.subckt pga_bias iref pdh pdhb nb_dac nb_buf nb_srv pb_srv nb_fol fg vtop avdd vss
+.subckt pga_bias iref pdh pdhb nb_dac nb_buf nb_srv pb_srv vtop avdd vss
 
 * reference input
 * iref splits over five devices, so four identical ones copy 8 uA with no width ratio
@@ -47,30 +47,6 @@ xdly_invn dlyb dly vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2
 xhold_invp dac_hold dlyb avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; squares up the slow edge for xdac_hold
 xhold_invn dac_hold dlyb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; minimum size
 
-* nb_fol line
-* the follower sinks draw 0.7 mA from the feed, so their line is held low until the feed device conducts.
-* pdh cuts it directly at entry, because the feed device turns off within a few ns and each ns of sink
-* current after that pulls the collectors down by about 0.2 V.
-xfol_src0 nb_fol feed avdd avdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; pmos unit, 8 uA
-xfol_src1 nb_fol feed avdd avdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; pmos unit, 8 uA
-xfol_src2 nb_fol feed avdd avdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; pmos unit, 8 uA
-xfol_src3 nb_fol feed avdd avdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; pmos unit, 8 uA
-xfol_dio0 nb_fol nb_fol vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; line unit, 8 uA
-xfol_dio1 nb_fol nb_fol vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; line unit, 8 uA
-xfol_dio2 nb_fol nb_fol vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; line unit, 8 uA
-xfol_dio3 nb_fol nb_fol vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; line unit, 8 uA
-xfol_off nb_fol pdh vss vss sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u ; empties the sinks' 1.5 pF of gate within 1 ns of entry
-xfol_hold nb_fol fol_hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; only holds the line until fol_on rises
-
-* nb_fol release detector
-* the sense device has the feed device's length and gate, so it conducts once the feed device carries
-* about 6 uA, well under the 32 uA that the feed loop's own bias draws through it
-xfol_sense fol_on fg avdd avdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 1/24 of the feed device
-xfol_bleed fol_on iref vss vss sg13_hv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 0.25 uA, the sense's threshold current
-xfol_clear fol_on pdh vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; re-arms the detector at entry, so a short pulse holds the line too
-xfol_invp fol_hold fol_on avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; threshold near avdd/2
-xfol_invn fol_hold fol_on vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; minimum size
-
 * nb_buf line
 xbuf_src0 nb_buf feed avdd avdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; pmos unit, 8 uA
 xbuf_src1 nb_buf feed avdd avdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; pmos unit, 8 uA
@@ -80,7 +56,7 @@ xbuf_dio0 nb_buf nb_buf vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd
 xbuf_dio1 nb_buf nb_buf vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; line unit, 8 uA
 xbuf_dio2 nb_buf nb_buf vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; line unit, 8 uA
 xbuf_dio3 nb_buf nb_buf vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; line unit, 8 uA
-xbuf_cap nb_buf vss cap_cmim w=40.8u l=40.8u ; 2.5 pF, slows the line to about 70 ns so the pass gate comes down with vtop at release; 2 pF of it stands in for the follower sinks' gates, now on nb_fol
+xbuf_cap nb_buf vss cap_cmim w=18.2u l=18.2u ; 0.5 pF, slows the line to about 70 ns so the pass gate comes down with vtop at release
 xbuf_off nb_buf pdh vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; small, only holds a gate node
 
 * nb_srv line

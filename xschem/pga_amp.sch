@@ -91,10 +91,8 @@ C {lab_pin.sym} 100 790 0 1 {name=l_xbias_nb_buf lab=nb_buf}
 C {lab_pin.sym} 100 810 0 1 {name=l_xbias_nb_srv lab=nb_srv}
 C {lab_pin.sym} 100 830 0 1 {name=l_xbias_pb_srv lab=pb_srv}
 C {lab_pin.sym} -100 830 0 0 {name=l_xbias_vtop lab=vtop}
-C {lab_pin.sym} 100 850 0 1 {name=l_xbias_nb_fol lab=nb_fol}
-C {lab_pin.sym} -100 850 0 0 {name=l_xbias_fg lab=fg}
-C {lab_pin.sym} -40 890 0 0 {name=l_xbias_avdd lab=avdd}
-C {lab_pin.sym} 0 890 0 0 {name=l_xbias_vss lab=vss}
+C {lab_pin.sym} -40 870 0 0 {name=l_xbias_avdd lab=avdd}
+C {lab_pin.sym} 0 870 0 0 {name=l_xbias_vss lab=vss}
 C {pga_dac.sym} 400 800 0 0 {name=xdac}
 C {lab_pin.sym} 500 680 0 1 {name=l_xdac_tail lab=tail}
 C {lab_pin.sym} 300 680 0 0 {name=l_xdac_g0 lab=gh0}
@@ -122,7 +120,7 @@ C {lab_pin.sym} 900 810 0 1 {name=l_xcore_cn lab=cn}
 C {lab_pin.sym} 900 830 0 1 {name=l_xcore_vtop lab=vtop}
 C {lab_pin.sym} 900 850 0 1 {name=l_xcore_tail lab=tail}
 C {lab_pin.sym} 700 790 0 0 {name=l_xcore_nb_buf lab=nb_buf}
-C {lab_pin.sym} 840 910 0 0 {name=l_xcore_nb_fol lab=nb_fol}
+C {lab_pin.sym} 840 910 0 0 {name=l_xcore_nb_fol lab=nb_buf}
 C {lab_pin.sym} 900 870 0 1 {name=l_xcore_fg lab=fg}
 C {lab_pin.sym} 700 810 0 0 {name=l_xcore_feed_drain lab=feed_drain}
 C {lab_pin.sym} 700 830 0 0 {name=l_xcore_feed lab=feed}

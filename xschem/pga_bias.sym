@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -50 80 70 {}
+B 4 -80 -50 80 50 {}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=iref dir=in}
 L 4 -100 -30 -80 -30 {}
 T {iref} -75 -36 0 0 0.15 0.15 {}
@@ -29,20 +29,14 @@ T {nb_srv} 75 4 0 1 0.15 0.15 {}
 B 5 97.5 27.5 102.5 32.5 {name=pb_srv dir=out}
 L 4 80 30 100 30 {}
 T {pb_srv} 75 24 0 1 0.15 0.15 {}
-B 5 97.5 47.5 102.5 52.5 {name=nb_fol dir=out}
-L 4 80 50 100 50 {}
-T {nb_fol} 75 44 0 1 0.15 0.15 {}
-B 5 -102.5 47.5 -97.5 52.5 {name=fg dir=in}
-L 4 -100 50 -80 50 {}
-T {fg} -75 44 0 0 0.15 0.15 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=vtop dir=inout}
 L 4 -100 30 -80 30 {}
 T {vtop} -75 24 0 0 0.15 0.15 {}
-B 5 -42.5 87.5 -37.5 92.5 {name=avdd dir=inout}
-L 4 -40 70 -40 90 {}
-T {avdd} -37 54 0 0 0.15 0.15 {}
-B 5 -2.5 87.5 2.5 92.5 {name=vss dir=inout}
-L 4 0 70 0 90 {}
-T {vss} 3 54 0 0 0.15 0.15 {}
+B 5 -42.5 67.5 -37.5 72.5 {name=avdd dir=inout}
+L 4 -40 50 -40 70 {}
+T {avdd} -37 34 0 0 0.15 0.15 {}
+B 5 -2.5 67.5 2.5 72.5 {name=vss dir=inout}
+L 4 0 50 0 70 {}
+T {vss} 3 34 0 0 0.15 0.15 {}
 T {@symname} -75 -70 0 0 0.25 0.25 {}
 T {@name} -75 -85 0 0 0.2 0.2 {}
