@@ -450,3 +450,56 @@ Servo filter fault caught only by a transistor row
    against 93.5 kHz without it (the model bench at typ on a copy with the fault's patch applied,
    and on the clean tree). The fault's note said that the corner rose tenfold, and now says
    threefold.
+
+Release and entry
+-----------------
+
+The figures in this section come from the release bench without mismatch (``signoff sim
+signoff/pga.toml release --corner CORNER --schematic``) at the commit named, or from scratch copies
+of that bench that release once from the power-down operating point and once after a power-down of
+20 ns or 100 ns.
+
+Tail back at once after a 10 ns power-down
+   The 2/0.45 um set device charged the 1 pF delay capacitor to only 0.75 V in 10 ns at slow_cold,
+   below the inverter's threshold, so dac_hold never rose and nb_dac came back with pdh. At 30167cf
+   the tail reached half its current 31.7 ns after the pulse's release at typ, 28.0 ns at slow_hot,
+   34.4 ns at slow_cold and 66.4 ns at fast_cold, against the 60 ns of pulse_return. The set device
+   is now 12/0.45 um. Alone on 1 pF at slow_cold it passes 0.85 V within 3 ns of its gate edge and
+   reaches 1.56 V in 5 ns. At 89fc544 the tail returns after 101.8 ns at typ, 115.9 ns at slow_hot,
+   121.0 ns at slow_cold and 88.3 ns at fast_cold.
+
+Pair saturated at code-0 releases
+   With code 0 held through a power-down of 100 ns the pair's base-collector junction reached 0.463
+   V at typ, 0.470 V at slow_hot, 0.547 V at slow_cold and 0.478 V at fast_cold (30167cf), about 40
+   to 60 ns after the release and before the tail. The follower sinks were then given a line of
+   their own, nb_fol, at e8cf29a. Four 8 uA units fed it, a 4/0.45 um PMOS on fg against a 0.25 uA
+   bleed held it low until the feed device conducted, and a 16/0.45 um NMOS on pdh emptied it
+   within 1 ns of entry. The line behaved as meant (at typ nb_fol fell from 0.81 V to 0.05 V within
+   1 ns of pdh while fg rose by 0.22 V, and rose only after fg had fallen), but the code-0 peaks
+   hardly moved, to 0.529 V at slow_cold and 0.453 V at typ. The sinks are not what drags the
+   collectors. At slow_cold, released from the operating point with nb_fol still at 0.08 V, vtop
+   fell from 1.73 V to 0.80 V in 35 ns before the pass device conducted. The feed loop's own bias
+   on nb_buf (xmrepsink from vtop, xmcgsink through xmcg from the feed) and the falls of the pass
+   gate and of fg through xcc and xcfeed carry that charge. At code 0 vtop starts only 1.14 to 1.25
+   V high after a power-down of 100 ns to 1.5 us, so the collectors end near 0.63 V.
+
+   Moving the sinks off nb_buf also took about 2 pF off that line, which brought the drag earlier
+   and deeper. A release at code 63 from the operating point at slow_cold peaked at 0.371 V against
+   0.269 V before. With 2.5 pF on nb_buf (c9bcb92) it peaked at 0.276 V, but the drag then ended
+   close to the tail's release, and vbc_wake at slow_cold rose from 0.2999 V to 0.308 V in the
+   second of four draws (``signoff sim signoff/pga.toml wake --corner slow_cold --samples 4 -j 2
+   --schematic``). After a 100 ns power-down at code 0 at slow_cold, holding the feed tied to vtop
+   until the feed device conducted gave 0.527 V against 0.521 V, and an 8/1 um PMOS from avdd into
+   vtop for that time gave 0.389 V while lifting vtop toward avdd with the tail node low. Eight
+   units on nb_fol in place of four raised the release from the operating point to 0.309 V. nb_fol
+   without the detector brought that release down to 0.152 V but the code-0 release after 100 ns up
+   to 0.638 V. Capacitors of 3 pF and more on nb_buf let the drag overlap the tail and reached 0.53
+   V at code 63. The line was taken out again at 89fc544, and vbc_release fails at every corner.
+   The repair must hold vtop through the feed loop's start inside pga_buf, for example by keeping
+   the pass gate near its conduction point or by releasing the feed loop's bias after the pass
+   device conducts.
+
+Release bench stopped with "timestep too small" at slow_hot
+   An npn13G2 of the pair stalled at slow_hot 39 ns after the code-0 release that follows 20 ns of
+   power-down (30167cf), and 97 ns after the first release with nb_fol (e8cf29a). The bench runs
+   with reltol=1e-4, as the kit's trap for this stop suggests, and all four corners finish.
