@@ -474,14 +474,16 @@ Pair saturated at code-0 releases
    to 60 ns after the release and before the tail. The follower sinks were then given a line of
    their own, nb_fol, at e8cf29a. Four 8 uA units fed it, a 4/0.45 um PMOS on fg against a 0.25 uA
    bleed held it low until the feed device conducted, and a 16/0.45 um NMOS on pdh emptied it
-   within 1 ns of entry. The line behaved as meant (at typ nb_fol fell from 0.81 V to 0.05 V within
-   1 ns of pdh while fg rose by 0.22 V, and rose only after fg had fallen), but the code-0 peaks
-   hardly moved, to 0.529 V at slow_cold and 0.453 V at typ. The sinks are not what drags the
-   collectors. At slow_cold, released from the operating point with nb_fol still at 0.08 V, vtop
-   fell from 1.73 V to 0.80 V in 35 ns before the pass device conducted. The feed loop's own bias
-   on nb_buf (xmrepsink from vtop, xmcgsink through xmcg from the feed) and the falls of the pass
-   gate and of fg through xcc and xcfeed carry that charge. At code 0 vtop starts only 1.14 to 1.25
-   V high after a power-down of 100 ns to 1.5 us, so the collectors end near 0.63 V.
+   within 1 ns of entry. The line and its detector raised the power-down current at fast_cold and
+   125 C from 1.5699 uA to 1.5712 uA (pd bench). The line behaved as meant (at typ nb_fol fell from
+   0.81 V to 0.05 V within 1 ns of pdh while fg rose by 0.22 V, and rose only after fg had fallen),
+   but the code-0 peaks hardly moved, to 0.529 V at slow_cold and 0.453 V at typ. The sinks are not
+   what drags the collectors. At slow_cold, released from the operating point with nb_fol still at
+   0.08 V, vtop fell from 1.73 V to 0.80 V in 35 ns before the pass device conducted. The feed
+   loop's own bias on nb_buf (xmrepsink from vtop, xmcgsink through xmcg from the feed) and the
+   falls of the pass gate and of fg through xcc and xcfeed carry that charge. At code 0 vtop starts
+   only 1.14 to 1.25 V high after a power-down of 100 ns to 1.5 us, so the collectors end near
+   0.63 V.
 
    Moving the sinks off nb_buf also took about 2 pF off that line, which brought the drag earlier
    and deeper. A release at code 63 from the operating point at slow_cold peaked at 0.371 V against
