@@ -469,21 +469,21 @@ Tail back at once after a 10 ns power-down
    121.0 ns at slow_cold and 88.3 ns at fast_cold.
 
 Pair saturated at code-0 releases
-   With code 0 held through a power-down of 100 ns the pair's base-collector junction reached 0.463
-   V at typ, 0.470 V at slow_hot, 0.547 V at slow_cold and 0.478 V at fast_cold (30167cf), about 40
-   to 60 ns after the release and before the tail. The follower sinks were then given a line of
-   their own, nb_fol, at e8cf29a. Four 8 uA units fed it, a 4/0.45 um PMOS on fg against a 0.25 uA
-   bleed held it low until the feed device conducted, and a 16/0.45 um NMOS on pdh emptied it
-   within 1 ns of entry. The line and its detector raised the power-down current at fast_cold and
-   125 C from 1.5699 uA to 1.5712 uA (pd bench). The line behaved as meant (at typ nb_fol fell from
-   0.81 V to 0.05 V within 1 ns of pdh while fg rose by 0.22 V, and rose only after fg had fallen),
-   but the code-0 peaks hardly moved, to 0.529 V at slow_cold and 0.453 V at typ. The sinks are not
-   what drags the collectors. At slow_cold, released from the operating point with nb_fol still at
-   0.08 V, vtop fell from 1.73 V to 0.80 V in 35 ns before the pass device conducted. The feed
-   loop's own bias on nb_buf (xmrepsink from vtop, xmcgsink through xmcg from the feed) and the
-   falls of the pass gate and of fg through xcc and xcfeed carry that charge. At code 0 vtop starts
-   only 1.14 to 1.25 V high after a power-down of 100 ns to 1.5 us, so the collectors end near
-   0.63 V.
+   With code 0 held through a power-down of 100 ns the pair's base-collector junction reached
+   0.463 V at typ, 0.470 V at slow_hot, 0.547 V at slow_cold and 0.478 V at fast_cold (30167cf),
+   about 40 to 60 ns after the release and before the tail. The follower sinks were then given a
+   line of their own, nb_fol, at e8cf29a. Four 8 uA units fed it, a 4/0.45 um PMOS on fg against a
+   0.25 uA bleed held it low until the feed device conducted, and a 16/0.45 um NMOS on pdh emptied
+   it within 1 ns of entry. The line and its detector raised the power-down current at fast_cold
+   and 125 C from 1.5699 uA to 1.5712 uA (pd bench). The line behaved as meant (at typ nb_fol fell
+   from 0.81 V to 0.05 V within 1 ns of pdh while fg rose by 0.22 V, and rose only after fg had
+   fallen), but the code-0 peaks hardly moved, to 0.529 V at slow_cold and 0.453 V at typ. The
+   sinks are not what drags the collectors. At slow_cold, released from the operating point with
+   nb_fol still at 0.08 V, vtop fell from 1.73 V to 0.80 V in 35 ns before the pass device
+   conducted. The feed loop's own bias on nb_buf (xmrepsink from vtop, xmcgsink through xmcg from
+   the feed) and the falls of the pass gate and of fg through xcc and xcfeed carry that charge. At
+   code 0 vtop starts only 1.14 to 1.25 V high after a power-down of 100 ns to 1.5 us, so the
+   collectors end near 0.63 V.
 
    Moving the sinks off nb_buf also took about 2 pF off that line, which brought the drag earlier
    and deeper. A release at code 63 from the operating point at slow_cold peaked at 0.371 V against
@@ -495,11 +495,11 @@ Pair saturated at code-0 releases
    vtop for that time gave 0.389 V while lifting vtop toward avdd with the tail node low. Eight
    units on nb_fol in place of four raised the release from the operating point to 0.309 V. nb_fol
    without the detector brought that release down to 0.152 V but the code-0 release after 100 ns up
-   to 0.638 V. Capacitors of 3 pF and more on nb_buf let the drag overlap the tail and reached 0.53
-   V at code 63. The line was taken out again at 89fc544, and vbc_release fails at every corner.
-   The repair must hold vtop through the feed loop's start inside pga_buf, for example by keeping
-   the pass gate near its conduction point or by releasing the feed loop's bias after the pass
-   device conducts.
+   to 0.638 V. Capacitors of 3 pF and more on nb_buf let the drag overlap the tail and reached
+   0.53 V at code 63. The line was taken out again at 89fc544, and vbc_release fails at every
+   corner. The repair must hold vtop through the feed loop's start inside pga_buf, for example by
+   keeping the pass gate near its conduction point or by releasing the feed loop's bias after the
+   pass device conducts.
 
 Release bench stopped with "timestep too small" at slow_hot
    An npn13G2 of the pair stalled at slow_hot 39 ns after the code-0 release that follows 20 ns of
