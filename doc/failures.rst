@@ -480,10 +480,10 @@ Pair saturated at code-0 releases
    fallen), but the code-0 peaks hardly moved, to 0.529 V at slow_cold and 0.453 V at typ. The
    sinks are not what drags the collectors. At slow_cold, released from the operating point with
    nb_fol still at 0.08 V, vtop fell from 1.73 V to 0.80 V in 35 ns before the pass device
-   conducted. The feed loop's own bias on nb_buf (xmrepsink from vtop, xmcgsink through xmcg from
-   the feed) and the falls of the pass gate and of fg through xcc and xcfeed carry that charge. At
-   code 0 vtop starts only 1.14 to 1.25 V high after a power-down of 100 ns to 1.5 us, so the
-   collectors end near 0.63 V.
+   conducted. By estimate the charge is carried by the feed loop's own bias on nb_buf (xmrepsink
+   from vtop, xmcgsink through xmcg from the feed) and by the falls of the pass gate and of fg
+   through xcc and xcfeed. At code 0 vtop starts only 1.14 to 1.25 V high after a power-down of
+   100 ns to 1.5 us, so the collectors end near 0.63 V.
 
    Moving the sinks off nb_buf also took about 2 pF off that line, which brought the drag earlier
    and deeper. A release at code 63 from the operating point at slow_cold peaked at 0.371 V against
@@ -497,9 +497,10 @@ Pair saturated at code-0 releases
    without the detector brought that release down to 0.152 V but the code-0 release after 100 ns up
    to 0.638 V. Capacitors of 3 pF and more on nb_buf let the drag overlap the tail and reached
    0.53 V at code 63. The line was taken out again at 89fc544, and vbc_release fails at every
-   corner. The repair must hold vtop through the feed loop's start inside pga_buf, for example by
-   keeping the pass gate near its conduction point or by releasing the feed loop's bias after the
-   pass device conducts.
+   corner. Moving xmrepsink onto nb_srv, which is released with the tail, made both releases worse
+   (0.614 V at code 0 and 0.793 V from the operating point at code 63), because that sink also
+   keeps the pass device conducting. The repair must hold vtop through the start of the common-mode
+   and feed loops inside pga_buf.
 
 Release bench stopped with "timestep too small" at slow_hot
    An npn13G2 of the pair stalled at slow_hot 39 ns after the code-0 release that follows 20 ns of
