@@ -498,11 +498,13 @@ Pair saturated at code-0 releases
    to 0.638 V. Capacitors of 3 pF and more on nb_buf let the drag overlap the tail and reached
    0.53 V at code 63. The line was taken out again at 89fc544, and vbc_release fails at every
    corner. Moving xmrepsink onto nb_srv, which is released with the tail, made both releases worse
-   (0.614 V at code 0 and 0.793 V from the operating point at code 63), because that sink also
-   keeps the pass device conducting. The repair must hold vtop through the start of the common-mode
-   and feed loops inside pga_buf.
+   (0.614 V at code 0 and 0.793 V from the operating point at code 63). The repair must hold vtop
+   through the start of the common-mode and feed loops inside pga_buf.
 
 Release bench stopped with "timestep too small" at slow_hot
    An npn13G2 of the pair stalled at slow_hot 39 ns after the code-0 release that follows 20 ns of
    power-down (30167cf), and 97 ns after the first release with nb_fol (e8cf29a). The bench runs
-   with reltol=1e-4, as the kit's trap for this stop suggests, and all four corners finish.
+   with reltol=1e-4, as the kit's trap for this stop suggests, and all four corners finish. This
+   doubles its cost. A run at typ takes 109 s of CPU on one thread (89fc544, ngspice on the deck
+   that ``signoff sim signoff/pga.toml release --corner typ --schematic`` wrote, on a loaded
+   machine), against about 55 s with the default reltol, so the bench is over its 60 s aim.
