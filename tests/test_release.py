@@ -20,7 +20,7 @@ def write_table(path, columns):
 
 
 def pulse_record(path, returns, pulse=10e-9, tail=TAIL):
-    """Active from 100 ns, then one pulse a microsecond, each followed by a tail that steps back after its return."""
+    """Active from 100 ns, then a pulse every 1.2 us, each followed by a tail that steps back after its return."""
     step = 1e-9
     times = [index * step for index in range(int(round((1.2e-6 * len(returns) + 0.1e-6) / step)) + 1)]
     entries = [1e-6 + 1.2e-6 * index for index in range(len(returns))]
