@@ -37,7 +37,8 @@ xdac_hold nb_dac dac_hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.3
 * nb_dac release delay
 * the tail waits about 80 ns after release for the pass device to lift vtop, or the pair saturates
 * and draws its tail from the inputs. dac_hold rises with pdh and falls one rc later.
-xdly_set dly pdhb avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; recharges dly within a few ns of entry
+* dly must be back near avdd even after a 10 ns power-down, or the tail returns at once.
+xdly_set dly pdhb avdd avdd sg13_hv_pmos w=12u l=0.45u ng=2 ad=2.28p as=4.08p pd=13.52u ps=25.04u ; about 0.2 mA, dly passes the inverter threshold within 5 ns of entry at slow_cold
 xdly_cap dly vss cap_cmim w=25.8u l=25.8u ; 1 pF
 xdly_res dly dly_low vss rppd w=0.5u l=47u b=3 ; 98 kohm, the rc crosses the inverter threshold about 80 ns after release
 xdly_clear dly_low pdhb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; off in power-down, so the rc draws nothing there
