@@ -3,9 +3,9 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 PDK_ROOT ?= /opt/pdk
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all setup netlist rtl layout flow routed function test signoff check crossings montecarlo clean
+.PHONY: all setup netlist rtl layout merged flow routed function test signoff check crossings montecarlo clean
 
-all: setup netlist rtl layout routed
+all: setup netlist rtl layout routed merged
 
 setup: build/.setup
 
@@ -66,6 +66,19 @@ build/gds/pga_core.gds: layout/pga_core.py
 	mkdir -p build/gds
 	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/pga_core.py $@
 
+# the core as Magic extracts it (signoff extract runs the match and writes build/extracted; an empty
+# merged_core names Magic's own netlist there, since the merged one is made from it), and the same
+# netlist with its parallel MOS fingers merged into one device each, which the [[cell]] of pga_core names
+# as its extracted netlist in signoff/pga.toml and signoff/pga_core.toml (npn13G2 instances stay apart)
+merged: build/merged/pga_core.spice
+
+build/extracted/pga_core.spice: build/gds/pga_core.gds cells/pga_core.spice cells/pga_gain.spice cells/pga_buf.spice
+	signoff extract -D merged_core= signoff/pga_core.toml pga_core
+	test -s $@ && touch $@
+
+build/merged/pga_core.spice: build/extracted/pga_core.spice scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py $< $@
+
 function: all
 	signoff sim signoff/pga.toml function --corner typ
 	signoff sim signoff/pga.toml wake --corner typ
@@ -82,7 +95,8 @@ signoff: all
 
 check: signoff test
 
-# long runs outside CI, at most three ngspice runs at a time
+# long runs outside CI, at most three ngspice runs at a time; make montecarlo also judges the overdrive
+# recovery row of sweeps/montecarlo.toml (20 samples at typ), which CI leaves out
 JOBS ?= 3
 CROSSINGS ?= ss_high_cold ff_low_hot ff_wcs ss_bcs
 MISMATCH_BENCHES := offset wake overdrive
@@ -100,7 +114,8 @@ montecarlo: all
 	  signoff sim signoff/pga.toml offset --corner $$corner --samples 300 -j $(JOBS) --out build/montecarlo/offset/$$corner || status=1; \
 	done; for corner in slow_cold fast_cold; do \
 	  signoff sim signoff/pga.toml wake --corner $$corner --samples 100 -j $(JOBS) --out build/montecarlo/wake/$$corner || status=1; \
-	done; cat build/montecarlo/*/*/spec/table.md; exit $$status
+	done; signoff sim sweeps/montecarlo.toml overdrive --corner typ --samples 20 -j $(JOBS) --out build/montecarlo/overdrive/typ || status=1; \
+	cat build/montecarlo/*/*/spec/table.md; exit $$status
 
 clean:
 	rm -rf build
