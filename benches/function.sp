@@ -10,13 +10,20 @@ function bench: two releases, codes 63 then 0, each counted by the sequencer and
 Vpds pds 0 pwl(0 {vdig} 100.3n {vdig} 100.5n 0 3.1003u 0 3.1005u {vdig} 3.5003u {vdig} 3.5005u 0)
 Rpd pds pd 100
 
-* 50 MHz clock in two bursts, each from two cycles before a release until one edge after its count,
-* because the gated sequencer does not use the clock in between
-Vclka clka 0 pulse(0 {vdig} 60n 0.2n 0.2n 9.8n 20n 36)
-Vclkb clks clka pulse(0 {vdig} 3.46u 0.2n 0.2n 9.8n 20n 36)
+* 50 MHz clock running from two cycles before the first release to the end, 322 cycles, as in the radar
+* (architecture, Clock in use); one breakpoint at the start of each edge keeps it cheap. The deck can't
+* tell typ from the other corners, so every corner runs it clocked throughout.
+.include benches/include/clock_burst.spice
+Bclk clks 0 v = {vdig} * clkburst(time, 60n, 322)
 Rclk clks clk 100
+Vbrk brk 0 pulse(0 1 60n 10n 10n 10n 40n 161)
+Rbrk brk 0 1k
 
 xdut avdd dvdd 0 inp inn outp outn iref clk pd g0 g1 g2 g3 g4 g5 pga
+
+* a defined power-down state: a 1 Tohm shunt on every node, as the offset bench has, because one wake
+* draw in three at a crossing found no operating point without it (design review 29)
+.option rshunt=1e12
 
 .control
 set wr_singlescale

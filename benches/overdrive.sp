@@ -6,6 +6,10 @@ overdrive bench: 300 mV 10 MHz burst of 1 us at code 63, normal mode, then recov
 
 .include benches/include/amp.spice
 
+* a defined power-down state: a 1 Tohm shunt on every node, as the offset bench has, because one wake
+* draw in three at a crossing found no operating point without it (design review 29)
+.option rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames

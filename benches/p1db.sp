@@ -6,6 +6,10 @@ p1db bench: output at 1 dB compression, 10 MHz, code 63
 
 .include benches/include/amp.spice
 
+* a defined power-down state: a 1 Tohm shunt on every node, as the offset bench has, because one wake
+* draw in three at a crossing found no operating point without it (design review 29)
+.option rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -11,12 +11,20 @@ Vpds pds 0 pwl(0 {vdig} 100.3n {vdig} 100.5n 0 1.5003u 0 1.5005u {vdig} 3.0003u 
 Rpd pds pd 100
 
 * 50 MHz clock in two bursts, each from two cycles before a release until one edge after its count,
-* because the gated sequencer does not use the clock in between
-Vclka clka 0 pulse(0 {vdig} 60n 0.2n 0.2n 9.8n 20n 36)
-Vclkb clks clka pulse(0 {vdig} 2.96u 0.2n 0.2n 9.8n 20n 36)
+* because the gated sequencer does not use the clock in between; one breakpoint at the start of each edge
+.include benches/include/clock_burst.spice
+Bclk clks 0 v = {vdig} * (clkburst(time, 60n, 36) + clkburst(time, 2.96u, 36))
 Rclk clks clk 100
+Vbrka brka 0 pulse(0 1 60n 10n 10n 10n 40n 18)
+Vbrkb brkb 0 pulse(0 1 2.96u 10n 10n 10n 40n 18)
+Rbrka brka 0 1k
+Rbrkb brkb 0 1k
 
 xdut avdd dvdd 0 inp inn outp outn iref clk pd g0 g1 g2 g3 g4 g5 pga
+
+* a defined power-down state: a 1 Tohm shunt on every node, as the offset bench has, because one wake
+* draw in three at a crossing found no operating point without it (design review 29)
+.option rshunt=1e12
 
 .control
 set wr_singlescale
