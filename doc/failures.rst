@@ -450,3 +450,40 @@ Servo filter fault caught only by a transistor row
    against 93.5 kHz without it (the model bench at typ on a copy with the fault's patch applied,
    and on the clean tree). The fault's note said that the corner rose tenfold, and now says
    threefold.
+
+Clock companion with no top placed no breakpoints after its first period
+   The first breakpoint-only companion of the smooth wake clock was a triangle, ``pulse(0 1 60n
+   10n 10n 0 20n 36)``, meant to place one breakpoint at the start of each clock edge. ngspice
+   takes a pulse width of 0 as the stop time, so the triangle rose once and placed nothing more:
+   a 1 us deck of the clock and its companion alone held 47 time points and no clock edge after
+   the first, and the wake bench at typ (draw 1, merged core) printed healthy = 0 with the mode
+   switch never seen (mode_ns = 15900), because the sequencer's bridge missed the edges. A
+   1 fs top placed a second breakpoint 1 fs after the first and a cascade of steps of a few fs.
+   The companion is now a trapezoid with 10 ns ramps, top and bottom (period 40 ns), whose
+   corners fall exactly on the clock's edge starts (benches/include/clock_burst.spice): the
+   same deck then counted all 36 rising edges, and the wake bench at typ counted 32 edges
+   per release (mode switch at 643.07 ns and 643.07 ns) with 1,846 accepted time points against
+   2,962, 43.3 s against 54.5 s.
+
+Smooth clock in the power-down bench
+   The same clock in the pd bench, whose routed sequencer of the kit's cells loads clk, saved
+   nothing (87.4 s against 87.0 s at typ and 125 C, 1,869 against 2,535 accepted points but more
+   iterations) and moved the dvdd current from 0.715 to 0.806 uA, because a step of 0.1 of the
+   one before a breakpoint does not resolve the 0.2 ns edge in the cells' crowbar current. The pd
+   and power benches keep the PULSE clock of benches/include/clock.spice.
+
+Shunt on every node moved the power-down figures
+   A 1 Tohm shunt (``.option rshunt=1e12``), which the transient benches now have for a defined
+   power-down state, added 1.5 nA to the pd bench's idd (0.7384 to 0.7399 uA) and turned the input
+   pins' -17.6 pA into +4.3 pA at typ and 125 C, since each node's shunt draws about 1 pA. The pd
+   bench uses 1 Pohm: 0.7384 uA and -17.61 pA (the pd deck that signoff wrote, run alone with each
+   shunt). The other transient benches keep 1 Tohm.
+
+Analog trtol in the wake bench again
+   The wake bench sets xtrtol to 7 again, as the function bench does, now that the shunt on every
+   node, the merged core and the smooth clock are in: 80 draws at fast_cold ran clean (``signoff
+   sim signoff/pga.toml wake --corner fast_cold --samples 80 -j 3`` on 112e8dd with this
+   change's benches and merged core; all 80 healthy, no "timestep too small", wake_settling
+   0.116 mV at 3 sigma, vce_wake 1.319 V, vbc_wake 0.070 V, iin_wake 8.63 uA), 29.8 s of CPU a
+   draw on a loaded machine. Whether a step path meets the npn13G2's stall stays a matter of
+   chance (section above), so a draw that stops again sends the bench back to trtol 1.
