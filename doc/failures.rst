@@ -487,3 +487,10 @@ Analog trtol in the wake bench again
    0.116 mV at 3 sigma, vce_wake 1.319 V, vbc_wake 0.070 V, iin_wake 8.63 uA), 29.8 s of CPU a
    draw on a loaded machine. Whether a step path meets the npn13G2's stall stays a matter of
    chance (section above), so a draw that stops again sends the bench back to trtol 1.
+
+Trapezoidal integration in the wake bench not kept
+   With method=trap in place of gear, the wake deck of this revision at typ (draw 1, run alone from
+   the deck that signoff wrote in CI) took 1,210 accepted points and 24.3 s against 1,335 and
+   28.4 s, but moved the wake error from 0.0630 to 0.0726 mV and the pair's base-collector peak
+   from 0.0989 to 0.1028 V, and would need its own 80 clean fast_cold draws. The bench stays at
+   gear.
