@@ -21,8 +21,8 @@ Rbrk brk 0 1k
 
 xdut avdd dvdd 0 inp inn outp outn iref clk pd g0 g1 g2 g3 g4 g5 pga
 
-* a defined power-down state: a 1 Tohm shunt on every node, as the offset bench has, because one wake
-* draw in three at a crossing found no operating point without it (design review 29)
+* 1 Tohm on every node for a defined power-down state, because without it a mismatch draw at a
+* crossing can find no operating point
 .option rshunt=1e12
 
 .control

@@ -27,8 +27,8 @@ Rg5 g5s g5 100
 
 xdut avdd dvdd 0 inp inn outp outn outp outn iref pd fast g0 g1 g2 g3 g4 g5 vtop vtop feed feed pga_amp
 
-* a defined power-down state: a 1 Tohm shunt on every node, as the offset bench has, because one wake
-* draw in three at a crossing found no operating point without it (design review 29)
+* 1 Tohm on every node for a defined power-down state, because without it a mismatch draw at a
+* crossing can find no operating point
 .option rshunt=1e12
 
 .control

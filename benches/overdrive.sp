@@ -6,8 +6,8 @@ overdrive bench: 300 mV 10 MHz burst of 1 us at code 63, normal mode, then recov
 
 .include benches/include/amp.spice
 
-* a defined power-down state: a 1 Tohm shunt on every node, as the offset bench has, because one wake
-* draw in three at a crossing found no operating point without it (design review 29)
+* 1 Tohm on every node for a defined power-down state, because without it a mismatch draw at a
+* crossing can find no operating point
 .option rshunt=1e12
 
 .control

@@ -22,8 +22,8 @@ Rbrkb brkb 0 1k
 
 xdut avdd dvdd 0 inp inn outp outn iref clk pd g0 g1 g2 g3 g4 g5 pga
 
-* a defined power-down state: a 1 Tohm shunt on every node, as the offset bench has, because one wake
-* draw in three at a crossing found no operating point without it (design review 29)
+* 1 Tohm on every node for a defined power-down state, because without it a mismatch draw at a
+* crossing can find no operating point
 .option rshunt=1e12
 
 .control
@@ -31,7 +31,7 @@ set wr_singlescale
 set wr_vecnames
 option method=gear
 * trtol back to the analog default of 7, which the sequencer's bridges would lower to 1, as the function
-* bench has it; kept only once 80 fast_cold draws ran clean with the shunt in place (doc/failures.rst)
+* bench has it; kept only after 80 fast_cold draws ran clean with the shunt in place
 set xtrtol=7
 save v(pd) v(sp) v(sn) v(inp) v(inn) v(outp) v(outn) v(avdd) v(xdut.xamp.xservo.dummy1)
 + v(xdut.xamp.xservo.dummy2) v(xdut.xamp.cp) v(xdut.xamp.cn) v(xdut.xamp.tail) v(xdut.feed)

@@ -1,20 +1,7 @@
-"""Merge the parallel MOS fingers of an extracted netlist into one device each.
+"""Merges the parallel MOS fingers of an extracted netlist into one device each.
 
-Magic lists every MOS finger as a device of its own, so an extracted block evaluates several
-times the devices of its schematic, and device evaluation dominates a transient of the macro.
-
-Fingers merge only when they are MOS of the same model, gate, bulk, length, width, finger count
-and other parameters (m, pre_layout, ...), between the same two nets (drain and source either way
-round). The merged device keeps the first finger's name, place and orientation; its w and ng are
-the sums of the fingers', and its junction areas and perimeters are summed per net, so that a
-finger drawn the other way round adds its source area to the merged drain when its source is the
-merged drain's net. The kit's MOS mismatch scales with the summed area (delvto over the square root
-of m, l and w), so a merged device spreads as its fingers do together; keeping ng as the finger
-count keeps the width per finger that PSP sees.
-
-Every other line (npn13G2, resistors, capacitors, comments) is written exactly as read: an
-npn13G2's 10% area spread is drawn once an instance whatever its Nx, so its instances are never
-merged.
+Every npn13G2 is left as it is, because the kit draws each instance's area spread once whatever
+its Nx. MOS mismatch scales with the summed area, so a merged MOS spreads as its fingers do.
 
     python3 scripts/merge_fingers.py IN.spice OUT.spice
 """

@@ -1,10 +1,8 @@
-* 50 MHz clock bursts with real 0.2 ns edges and few time points. A smooth behavioural source makes the
-* clock: rising at t0, t0 + 20 ns and so on for n cycles, high for 10 ns, each edge a 0.2 ns raised-cosine
-* ramp, and it places no breakpoints. A companion PULSE source into a resistor and nothing else, a trapezoid
-* with 10 ns ramps, tops and bottoms (period 40 ns, n/2 periods from t0), places exactly one breakpoint at
-* the start of each clock edge, so that the step is cut small across each edge and restarts from 0.1 of
-* the 10 ns to the next edge. A PULSE clock has four breakpoints a period, two of them 0.2 ns apart, and
-* cost about 12 time points an edge. (A triangle with no top, pw = 0, takes the stop time as its top.)
+* 50 MHz clock bursts with 0.2 ns raised-cosine edges, rising at t0 and every 20 ns for n cycles.
+* The behavioural source places no breakpoints, and a bridge alone would miss its edges, so a
+* trapezoid companion into a resistor and nothing else puts one breakpoint at the start of each edge.
+* A PULSE clock's four breakpoints a period cost about 12 time points an edge. A companion with no
+* top (pw = 0) is wrong, because ngspice takes that width as the stop time.
 *   Bclk clks 0 v = {vdig} * clkburst(time, t0, n)
 *   Vbrk brk 0 pulse(0 1 t0 10n 10n 10n 40n n/2)
 *   Rbrk brk 0 1k
