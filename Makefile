@@ -93,7 +93,21 @@ CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: signoff test
+# the macro's configuration in the foreground, the others and the tests beside it, their output after it,
+# because the macro's run sets the time and the rest fill its idle cores
+CHECK := build/check
+
+check: all
+	@rm -rf $(CHECK) && mkdir -p $(CHECK)
+	@for config in $(filter-out signoff/pga.toml,$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > $(CHECK)/$$name.log 2>&1; echo $$? > $(CHECK)/$$name.status ) & \
+	done; \
+	( $(PYTHON) -m pytest -q tests > $(CHECK)/pytest.log 2>&1; echo $$? > $(CHECK)/pytest.status ) & \
+	status=0; signoff run signoff/pga.toml || status=1; wait; \
+	for log in $(CHECK)/*.log; do \
+	  cat $$log; test "$$(cat $${log%.log}.status 2>/dev/null)" = 0 || { echo "check: $$log failed" >&2; status=1; }; \
+	done; exit $$status
 
 # long runs outside CI, at most three ngspice runs at a time; make montecarlo also judges the overdrive
 # recovery row of sweeps/montecarlo.toml (20 samples at typ), which CI leaves out

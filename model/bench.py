@@ -2,6 +2,7 @@ import csv
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
@@ -180,6 +181,16 @@ def write_gains(path, model, transistor):
 
 def run(environment):
     setting = blocks.Setting(environment)
+
+    # the whole macro on transistors needs none of the block simulations, so it runs beside them
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        transistors = None
+        if environment.get("MODEL_BLOCKS_ONLY", "") != "1":
+            transistors = pool.submit(blocks.macro, setting, [code for code in CODES if code != 63])
+        return figures_of(setting, transistors)
+
+
+def figures_of(setting, transistors):
     figures = {}
 
     # blocks
@@ -278,8 +289,8 @@ def run(environment):
 
     # transistors
     transistor_db = None
-    if environment.get("MODEL_BLOCKS_ONLY", "") != "1":
-        macro = blocks.macro(setting, [code for code in CODES if code != 63])
+    if transistors is not None:
+        macro = transistors.result()
         transistor_db = {code: db(transistor_gain(macro, code)) for code in CODES}
         error, worst = worst_difference(model_db, transistor_db)
         figures = {

@@ -1,5 +1,6 @@
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
@@ -19,6 +20,7 @@ STEP_BEFORE = (-10e-9, -1e-9)
 STEP_AFTER = (10e-9, 20e-9)
 STEP_STOP = 60e-9
 SERVO_POINTS = 10
+MACRO_DECKS = 3
 
 
 class Setting:
@@ -258,23 +260,38 @@ def servo_mismatch(setting, lines, collector, output):
     return column(data, "time"), [column(data, name) for name in currents], [column(data, name) for name in filters]
 
 
-def code_steps(vdig, codes):
+def code_steps(vdig, codes, output):
     steps = []
     for code in codes:
         for bit in range(6):
             steps.append(f"alter vg{bit} dc = {number(vdig if code >> bit & 1 else 0.0)}")
         steps += ["ac lin 1 10Meg 10Meg",
                   f"let gain{code} = mag(v(outp) - v(outn))",
-                  f"print gain{code} >> macro_gain.txt"]
+                  f"print gain{code} >> {output}"]
     return "\n".join(steps)
 
 
-def macro(setting, codes):
-    values = dict(setting.common(), ROOT=ROOT, VDIG=number(setting.vdig), CODE_STEPS=code_steps(setting.vdig, codes))
-    run(setting.folder, "macro", render(template("macro.sp"), values),
-        ["macro_noise.txt", "macro_c63.dat", "macro_c63_fast.dat", "macro_gain.txt"])
-    gains = read_values(setting.path("macro_gain.txt"))
-    result = {code: value(gains, f"gain{code}", "macro_gain.txt") for code in codes}
+def macro_deck(setting, name, codes, band):
+    """One deck of the whole macro: its gain at the codes given, and noise and band where asked."""
+    gains = f"{name}_gain.txt"
+    values = dict(setting.common(), ROOT=ROOT, CODE_STEPS=code_steps(setting.vdig, codes, gains),
+                  BAND=render(template("macro_band.spice"), {"VDIG": number(setting.vdig)}) if band else "")
+    outputs = [gains] + (["macro_noise.txt", "macro_c63.dat", "macro_c63_fast.dat"] if band else [])
+    run(setting.folder, name, render(template("macro.sp"), values), outputs)
+    found = read_values(setting.path(gains))
+    return {code: value(found, f"gain{code}", gains) for code in codes}
+
+
+def macro(setting, codes, decks=MACRO_DECKS):
+    """The whole macro on transistors: its codes shared over decks that run side by side, each ngspice
+    on one thread, and noise and the servo's band at code 63 on the first."""
+    shares = [codes[index::decks] for index in range(decks)]
+    with ThreadPoolExecutor(max_workers=decks) as pool:
+        jobs = [pool.submit(macro_deck, setting, "macro" if index == 0 else f"macro_{index}", share, index == 0)
+                for index, share in enumerate(shares) if share or index == 0]
+        result = {}
+        for job in jobs:
+            result.update(job.result())
     for mode, name in (("normal", "macro_c63.dat"), ("fast", "macro_c63_fast.dat")):
         data = table(setting, name)
         result[mode] = (column(data, "frequency"), column(data, "gain"))

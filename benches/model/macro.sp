@@ -1,4 +1,4 @@
-model bench: the whole macro, noise at code 63, the servo's band at code 63 in both modes, gain at every code
+model bench: the whole macro's gain at 10 MHz over a set of codes, and on one of its decks noise and the servo's band at code 63
 .include @HEADER@
 .include @NETLIST@
 .param inac=1 tonea=0 toneb=1 tonec=1 codea=63 codeb=63 tcode=1 vamp=0 ftone=10Meg fastmode=0
@@ -27,20 +27,7 @@ set wr_singlescale
 set wr_vecnames
 option method=gear
 
-* noise at code 63, as in the noise bench
-noise v(outp, outn) vinp lin 1 10Meg 10Meg 1
-print all > macro_noise.txt
-
-* code 63 over the servo's band, normal and fast mode
-ac dec 20 1k 100Meg
-let gain = mag(v(outp) - v(outn))
-wrdata macro_c63.dat gain
-alter vfasts dc = @VDIG@
-ac dec 20 1k 100Meg
-let gain = mag(v(outp) - v(outn))
-wrdata macro_c63_fast.dat gain
-alter vfasts dc = 0
-
+@BAND@
 * gain at 10 MHz at every code
 @CODE_STEPS@
 .endc
