@@ -84,4 +84,32 @@ xpsrv_off pb_srv pdhb avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p
 * a weak device lets the tail node charge up through the pair at entry before vtop rises, and it
 * carries only the leakage of what hangs on vtop.
 xkeep vtop pdhb avdd avdd sg13_hv_pmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; about 2 uA at full drive, so vtop rises slowly after entry
+
+* vtop clamp during the release
+* until dac_hold falls, the pass gate slews down from avdd while the replica sink and the miller
+* capacitor drain vtop. the pull-up sources up to 128 uA once vtop is below a level 0.1 V under the
+* collector target, and it is cut with the window before the tail returns.
+xclamp_tail0 clamp_tail_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xclamp_tail1 clamp_tail_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xclamp_tail2 clamp_tail_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xclamp_tail3 clamp_tail_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xclamp_tail4 clamp_tail_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xclamp_tail5 clamp_tail_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xclamp_tail6 clamp_tail_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xclamp_tail7 clamp_tail_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xclamp_tail_cut clamp_tail_mid pdhb clamp_tail_low vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; series cut, small drop at 16 uA
+xclamp_tail_win clamp_tail dac_hold clamp_tail_mid vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; on only while the tail is held
+xclamp_lvl0 clamp_lvl_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xclamp_lvl1 clamp_lvl_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xclamp_lvl2 clamp_lvl_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xclamp_lvl3 clamp_lvl_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
+xclamp_lvl_cut clamp_lvl_mid pdhb clamp_lvl_low vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; series cut, small drop at 8 uA
+xclamp_lvl_win clamp_lvl dac_hold clamp_lvl_mid vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; on only while the tail is held
+xclamp_res avdd clamp_lvl vss rppd w=0.5u l=145.7u b=0 ; 0.62 V at 8 uA, xrref's material and width, so the level tracks the target
+xclamp_a avdd vtop clamp_tail vss sg13_hv_nmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; wide for a steep split, so the pull-up is nearly off at the target
+xclamp_b clamp_gate clamp_lvl clamp_tail vss sg13_hv_nmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; matched to xclamp_a
+xclamp_dio clamp_gate clamp_gate avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; low-impedance gate node, the pull-up follows within a few ns
+xclamp_pull vtop clamp_gate avdd avdd sg13_hv_pmos w=16u l=0.45u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u ; eight times the diode, 128 uA covers the replica sink and the miller current
+xclamp_off clamp_gate pdhb avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; small, only holds a gate node
+xclamp_rest clamp_gate dac_hold avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds the pull-up off once the window closes
 .ends pga_bias
