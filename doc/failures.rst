@@ -560,3 +560,79 @@ Release bench stopped with "timestep too small" at slow_hot
    doubles its cost. A run at typ takes 109 s of CPU on one thread (89fc544, ngspice on the deck
    that ``signoff sim signoff/pga.toml release --corner typ --schematic`` wrote, on a loaded
    machine), against about 55 s with the default reltol, so the bench is over its 60 s aim.
+
+Pass gate slewing at code-0 releases
+   A copy of the release bench that saves vtop, the pass gate, fg, feed and nb_buf (4cd15f1,
+   slow_cold, the code-0 release after 100 ns of power-down) shows the sequence. vtop is 1.13 V at
+   release and stays near 1.18 V for 35 ns while nb_buf rises to 0.70 V. The collector common mode
+   is then at its target, and the error amplifier pulls the pass gate down from 1.74 V. vtop follows
+   the gate through xcc while the replica sink draws from it, so from 35 ns to 55 ns after release
+   the gate falls to 1.07 V and vtop to 0.64 V. The pass device conducts from about 58 ns, and the
+   collectors bottom at 0.60 V.
+
+   A source follower from avdd cannot catch vtop there. At ss and -40 C an sg13_hv_nmos of 20/0.45
+   um with its source at 1.05 V needs a gate-source voltage of 1.1 V for 100 uA, which puts its gate
+   0.45 V above avdd.
+
+   Clamps in pga_bias were then tried at slow_cold on copies of the bench that stop after the first
+   three releases. Each compares vtop with a level 0.1 V under the collector target, an rppd of
+   xrref's width carrying 8 uA from iref. A pair with a mirror load driving a 24/0.45 um pull-up
+   directly slewed the pull-up's gate with only 8 uA and reached 0.374 V. The same pair followed by
+   two inverters and an 8/0.45 um pull-up turned on about 3 ns after vtop crossed the level,
+   oscillated with a period of about 7 ns, kicked the pass gate up through xcc and reached 0.290 V.
+   A pull-up mirrored eight times from a 2/0.45 um diode on the pair's level side reached 0.206 V,
+   but the pair at 16 uA is still in moderate inversion with vtop 0.11 V above the level, and the
+   pull-up also conducted in normal operation (its gate 0.84 V below avdd at slow_cold) and took part of the pass
+   device's load. A 2 uA bleed from the feed line onto the diode kept the pull-up off there, but the
+   gate then started from avdd at each release and the peak rose to 0.296 V.
+
+   The mirrored pull-up is kept and enabled only while dac_hold is high, which is from release until
+   the tail returns. Two devices on dac_hold cut the pair's tail and the level's current, and a
+   third holds the pull-up's gate at avdd, so the clamp draws nothing in normal operation. With a
+   4/1 um pair the clamp was still conducting when the window closed (its gate 0.91 V below avdd),
+   and vtop fell 0.2 V as the tail returned (0.214 V at slow_cold). A 16/1 um pair carries little current at the target,
+   and vtop falls only 0.03 V at that moment. A level 0.15 V under the target reached 0.284 V. The
+   release bench gives the figures below before (4cd15f1) and after (6f85964) the clamp, each from
+   ``signoff sim signoff/pga.toml release --corner CORNER --schematic``.
+
+   ========== ================= ================= ================= =================
+   corner     vbc_release (V)   vbc_release (V)   pulse_return (ns) pulse_return (ns)
+              4cd15f1           6f85964           4cd15f1           6f85964
+   ========== ================= ================= ================= =================
+   typ        0.462             0.103             101.8             105.1
+   slow_hot   0.470             0.241             115.9             118.9
+   fast_cold  0.477             0.119             88.3              91.9
+   slow_cold  0.547             0.243             121.0             124.7
+   ========== ================= ================= ================= =================
+
+   iin_release is unchanged within 0.1 uA at every corner (7.0 uA at typ, 10.3 uA at fast_cold).
+
+   The clamp draws nothing once the window closes, so the settled rows keep their figures. The
+   rows below come from the same commits, with the wake bench on four mismatch draws
+   (``signoff sim signoff/pga.toml BENCH --corner CORNER --schematic``, with ``--samples 4 -j 2``
+   for wake).
+
+   ==================== ========== ============= ============= ===================
+   row                  corner     4cd15f1       6f85964       bench
+   ==================== ========== ============= ============= ===================
+   vbc_wake (V)         slow_cold  0.2999        0.2359        wake
+   vbc_wake (V)         slow_hot   0.2960        0.2287        wake
+   wake_settling (mV)   slow_cold  0.190         -0.074        wake
+   wake_settling (mV)   slow_hot   0.086         -0.082        wake
+   vce_wake (V)         slow_cold  1.142         1.125         wake
+   iin_wake (uA)        slow_cold  6.75          6.93          wake
+   cm_loop_stability    typ        76.90         76.60         stab
+   cm_loop_stability    fast_cold  70.78         70.42         stab
+   feed_stability       typ        83.73         83.72         stab
+   feed_stability       fast_cold  82.91         82.91         stab
+   pass_headroom (V)    slow_cold  0.2034        0.2034        headroom
+   pass_headroom (V)    fast_cold  0.1818        0.1818        headroom
+   vce_limit (V)        slow_cold  1.030         1.030         headroom
+   vce_limit (V)        fast_cold  1.093         1.093         headroom
+   pd_current (uA)      fast_cold  1.56988       1.57022       pd (125 C)
+   ==================== ========== ============= ============= ===================
+
+   The phase margins are in degrees. The clamp adds 0.34 nA in power-down at 125 C. The feed node
+   still falls to about 0.15 V while the pass gate slews at slow_cold, so the followers saturate
+   for some nanoseconds after a code-0 release. The clamp keeps the pair's collectors up through
+   it, and that fall is left as it is.
