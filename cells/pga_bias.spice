@@ -99,6 +99,7 @@ xclamp_tail6 clamp_tail_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as
 xclamp_tail7 clamp_tail_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
 xclamp_tail_cut clamp_tail_mid pdhb clamp_tail_low vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; series cut, small drop at 16 uA
 xclamp_tail_win clamp_tail dac_hold clamp_tail_mid vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; on only while the tail is held
+xclamp_tail_tie clamp_tail dac_hold avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds the pair's sources at avdd once the window closes, or the node floats and the operating point fails
 xclamp_lvl0 clamp_lvl_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
 xclamp_lvl1 clamp_lvl_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
 xclamp_lvl2 clamp_lvl_low iref vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA, long l for low vds error
