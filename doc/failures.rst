@@ -591,38 +591,43 @@ Pass gate slewing at code-0 releases
    third holds the pull-up's gate at avdd, so the clamp draws nothing in normal operation. With a
    4/1 um pair the clamp was still conducting when the window closed (its gate 0.91 V below avdd),
    and vtop fell 0.2 V as the tail returned (0.214 V at slow_cold). A 16/1 um pair carries little current at the target,
-   and vtop falls only 0.03 V at that moment. A level 0.15 V under the target reached 0.284 V. The
-   release bench gives the figures below before (4cd15f1) and after (6f85964) the clamp, each from
+   and vtop falls only 0.03 V at that moment. A level 0.15 V under the target reached 0.284 V.
+
+   At 6f85964 the pair's sources floated once the window closed, and the operating point of the
+   model bench's bias deck failed, so that every bias line read 0 V and the model rows gave no
+   value. A PMOS on dac_hold now holds those sources at avdd outside the window (ab20f08), and the
+   model rows are back at 0.0154 dB and 93.50 kHz at typ, as before the clamp. The release bench
+   gives the figures below before (4cd15f1) and after (ab20f08) the clamp, each from
    ``signoff sim signoff/pga.toml release --corner CORNER --schematic``.
 
    ========== ================= ================= ================= =================
    corner     vbc_release (V)   vbc_release (V)   pulse_return (ns) pulse_return (ns)
-              4cd15f1           6f85964           4cd15f1           6f85964
+              4cd15f1           ab20f08           4cd15f1           ab20f08
    ========== ================= ================= ================= =================
-   typ        0.462             0.103             101.8             105.1
-   slow_hot   0.470             0.241             115.9             118.9
-   fast_cold  0.477             0.119             88.3              91.9
-   slow_cold  0.547             0.243             121.0             124.7
+   typ        0.462             0.108             101.8             105.2
+   slow_hot   0.470             0.239             115.9             118.9
+   fast_cold  0.477             0.121             88.3              91.9
+   slow_cold  0.547             0.245             121.0             124.7
    ========== ================= ================= ================= =================
 
-   iin_release is unchanged within 0.1 uA at every corner (7.0 uA at typ, 10.3 uA at fast_cold).
+   iin_release moves by 0.13 uA or less at every corner (7.2 uA at typ, 10.3 uA at fast_cold).
 
-   The clamp draws nothing once the window closes, so the settled rows keep their figures. The
+   The clamp draws nothing once the window closes, and the settled rows barely move. The
    rows below come from the same commits, with the wake bench on four mismatch draws
    (``signoff sim signoff/pga.toml BENCH --corner CORNER --schematic``, with ``--samples 4 -j 2``
    for wake).
 
    ==================== ========== ============= ============= ===================
-   row                  corner     4cd15f1       6f85964       bench
+   row                  corner     4cd15f1       ab20f08       bench
    ==================== ========== ============= ============= ===================
-   vbc_wake (V)         slow_cold  0.2999        0.2359        wake
-   vbc_wake (V)         slow_hot   0.2960        0.2287        wake
-   wake_settling (mV)   slow_cold  0.190         -0.074        wake
-   wake_settling (mV)   slow_hot   0.086         -0.082        wake
-   vce_wake (V)         slow_cold  1.142         1.125         wake
-   iin_wake (uA)        slow_cold  6.75          6.93          wake
-   cm_loop_stability    typ        76.90         76.60         stab
-   cm_loop_stability    fast_cold  70.78         70.42         stab
+   vbc_wake (V)         slow_cold  0.2999        0.2286        wake
+   vbc_wake (V)         slow_hot   0.2960        0.2221        wake
+   wake_settling (mV)   slow_cold  0.190         -0.165        wake
+   wake_settling (mV)   slow_hot   0.086         0.163         wake
+   vce_wake (V)         slow_cold  1.142         1.145         wake
+   iin_wake (uA)        slow_cold  6.75          6.90          wake
+   cm_loop_stability    typ        76.90         76.58         stab
+   cm_loop_stability    fast_cold  70.78         70.40         stab
    feed_stability       typ        83.73         83.72         stab
    feed_stability       fast_cold  82.91         82.91         stab
    pass_headroom (V)    slow_cold  0.2034        0.2034        headroom
