@@ -184,7 +184,8 @@ the cost of CI, which had to fall before more benches could be added.
      - medium
      - The layout script checks its pair order before it draws. The core's configuration holds
        the collectors' extracted wiring and the core bandwidth.
-     - planted fault pair_row_typo, refused by the order check; rows core_bandwidth_margin
+     - planted fault pair_row_typo (replaced after the second review by the two faults below),
+       refused by the order check; rows core_bandwidth_margin
        (400 MHz), collector_wiring_cp and collector_wiring_cn (40 fF) and
        collector_wiring_match (1 fF) in signoff/pga_core.toml
    * - The planted servo-capacitor fault was caught only by the transistors' row, and the
@@ -216,9 +217,123 @@ the cost of CI, which had to fall before more benches could be added.
    * - CI took 23.7 to 33.7 minutes and about 225 CPU-minutes, too long for a two-core machine
        and for the benches still to come.
      - medium
-     - Not yet mended. The headroom bench steps the codes in a transient, the p1db bench runs
-       fewer and shorter records, and the wake and function benches run the clock only around
-       each count, but the longer time steps that would cut the wake and overdrive runs by a
-       third stopped at fast_cold, and the new rows and states add runs.
+     - The headroom bench steps the codes in a transient, the p1db bench runs fewer and shorter
+       records, and the wake and function benches run the clock only around each count. The
+       longer time steps that would cut the wake and overdrive runs stopped at fast_cold then,
+       and the cost was mended after the second review (below).
      - the clean-clone .ci/run of 208d9e5: 38.7 minutes and 247 CPU-minutes, listed in
        signoff/pending
+
+A second reading of the repaired macro, a profiled wake run, a clean-clone run and runs outside CI
+on the extracted core (a release at code 0, 10 ns power-down pulses, the clock running
+throughout, the four crossings with three mismatch draws each) found the cases below. A reading of
+the revised plan for failures in operation, at limits and against the budgets then added the last
+five. Figures named "the clean-clone run" come from @CLEANRUN@.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ss MOS, bcs passives, wcs HBT, 1.8 V, 27 C, one wake draw in three found no power-down
+       operating point (an npn13G2 of the extracted core returned NaN).
+     - high
+     - A 1 Tohm shunt on every node of every transient bench (1 Pohm in the pd bench, whose
+       figures are leakage). At typ it moves no figure of the wake, overdrive, p1db, headroom,
+       power and pd benches beyond its printed precision. The function bench's common-mode
+       settling moved from 132.6 to 131.0 ns, on a record with 2 ns steps.
+     - the wake bench at the four crossings with 5 draws each in make crossings (Verification
+       outside CI, section Crossings after the second review); CI's 80 wake draws
+   * - Code 0 held through a 1.5 us power-down at slow_cold: the collectors fell to 0.71 V and
+       the pair's base-collector junction reached 0.443 V 59 ns after release, before the tail.
+     - medium
+     - The follower sinks' own line, released once the feed device conducts, was built and taken
+       out again, because the sinks were not the cause (Design failures, section Release and
+       entry). vtop falls while the pass gate slews down from avdd. pga_bias now clamps vtop from
+       below, 0.1 V under the collector target, from release until the tail returns.
+     - release bench: rows vbc_release (0.3 V) and iin_release (50 uA) through entries and
+       releases at codes 0 and 63 after power-downs of 20 ns, 100 ns and 1.5 us, every corner:
+       @VBC_RELEASE@
+   * - After a 10 ns power-down the release delay was not re-armed, so the tail returned 13 to
+       28 ns after release.
+     - medium
+     - The delay's set device is 12/0.45 um, which passes the inverter's threshold within 3 ns
+       at slow_cold, and its comment says so.
+     - release bench: row pulse_return (60 ns or more), every corner: 31.7 ns at typ before the
+       repair, @PULSE_RETURN@
+   * - The wake and function benches stopped the clock after each count, so the whole circuit
+       never ran with the clock running as in use.
+     - low
+     - The function bench runs the clock from before the first release to its end (322 cycles)
+       at every corner, because a deck cannot tell typ from the other corners.
+     - rows function_typ and function
+   * - The crossings were last run before nb_buf's capacitor was halved.
+     - medium
+     - make crossings on the repaired circuit.
+     - Verification outside CI, section Crossings after the second review
+   * - The centroid check tested only the horizontal order, and the loads' order was not
+       checked.
+     - medium
+     - The layout script takes each side's centroid from the instances it places, in both axes,
+       for the pair and the loads, and requires them equal within 5 nm.
+     - the layout script's check; planted fault pair_order_slip (DABBBBBBAD over DBAAAAAABD,
+       eight a side, refused with "pair order broken: centroid of A ...")
+   * - The planted layout fault changed the count, which LVS catches too, so no fault showed
+       what only the script sees.
+     - medium
+     - An order-only slip refused by the check, and a count slip in the schematic (an instance's
+       collector on the other side) that LVS refuses.
+     - faults pair_order_slip and pair_collector_slip in signoff/pga_core.toml
+   * - The flow's derate figure printed the Tcl variables, not what the timer held.
+     - low
+     - The timing script writes the timer's constraints and prints each timing derate it holds,
+       and the figures fail when the timer holds none or covers only part of the delays.
+     - flow bench; tests of flow/figures.py with a real log whose derate was deleted
+   * - make rc-headroom exited 0 whatever its figures, and the record gave a Kelvin-tap figure
+       that no run printed.
+     - low
+     - The target fails past 10 mV between its two figures or on a missing figure, and prints
+       the reference tap.
+     - make rc-headroom at 0b256d0: 5.77 mV across the pass device, tap -1.31 mV (Verification
+       outside CI)
+   * - CI took 38.9 minutes and 237.6 CPU-minutes on 8 cores, past CI's limit on two cores. A
+       wake run spent 2,300 of its 2,929 time points in the clock bursts and most of its time in
+       the extracted core's 211 devices.
+     - high
+     - The extracted core's parallel MOS fingers are merged into one device each (174 MOS
+       become 18). The wake and function clocks come from a smooth source with one breakpoint an
+       edge, the wake bench runs at the analog trtol after 80 clean fast_cold draws, the
+       overdrive recovery row moved to make montecarlo, the model bench runs the whole macro
+       beside its block simulations, and the core's configuration and the tests run beside the
+       macro's.
+     - the clean-clone run: @CI_TIME@, with the per-bench table in the README
+   * - Merging the extracted devices as LVS does would also join the pair's eight npn13G2
+       instances a side and nearly triple its offset.
+     - high
+     - Only MOS fingers are merged, and every npn13G2, resistor and capacitor is left as it is.
+     - tests of scripts/merge_fingers.py; offset at typ, 30 draws: 3.61 mV (merged) against
+       3.95 mV (Magic's netlist) at 3 sigma (Verification outside CI, section Merged core)
+   * - Neither repair of the code-0 release held as first written: restoring vtop covers only
+       long power-downs, and sinks that follow the feed lag it at entry.
+     - medium
+     - The clamp on vtop from release until the tail returns, which covers every power-down
+       length.
+     - release bench, rows vbc_release and iin_release
+   * - The CI budget did not close by estimate.
+     - high
+     - A table of measured single-run CPU times that adds up to the budget.
+     - the README's table, from the clean-clone run
+   * - The plan let new blocks add 50 nA in power-down against the 30 nA left under the
+       project's 1.6 uA row.
+     - medium
+     - The new devices are cut or off in power-down.
+     - pd bench, row pd_current_margin: @PD_CURRENT@
+   * - A 10 ns pulse bench judged only by the base-collector and input rows passed today's
+       un-armed delay.
+     - medium
+     - The bench prints the tail's return time after the pulse.
+     - release bench, row pulse_return
+

@@ -116,17 +116,24 @@ flow and logic rows come from the sequencer's OpenROAD flow (20 cells) and its I
 testbenches, both run once with no corner. The logic bench releases pd in both clock phases,
 pulses pd for 1 to 5 ns while counting and after the count, and stops the clock high and low
 before a later power-down, and the flow's figures fail without a 5% derate in both timing logs.
-signoff/pending, which CI prints after every run, holds three rows of the project's own: the
-time of CI itself, the run time of make montecarlo, and the dB-linear converter, which is not
-built yet.
+signoff/pending, which CI prints after every run, holds two rows of the project's own: the run
+time of make montecarlo, and the dB-linear converter, which is not built yet.
 
 The tail is released last and cut first. A second switch holds nb_dac (and nb_srv) low beside
 the power-down switch, driven from a copy of pdh whose falling edge an rc delays by 68 to 97 ns
 over the corners, so the DAC's current arrives only after the common-mode loop has lifted vtop,
-and the copy rises with pdh, so the tail is cut at once at entry. A weak PMOS holds vtop at avdd
-in power-down, which gives the floating loads, collectors and feed a defined state. Through every
-entry and release of the wake and function benches the pair's base-collector junction and the
-input pins stay within the rows vbc_wake, vbc_function, iin_wake and iin_function.
+and the copy rises with pdh, so the tail is cut at once at entry. A 12/0.45 um device recharges
+the delay within 3 ns of entry, so even a 10 ns power-down re-arms it. A weak PMOS holds vtop at
+avdd in power-down, which gives the floating loads, collectors and feed a defined state. At a
+release the common-mode loop first has to slew the pass gate down from avdd, and vtop would fall
+below the pair's bases meanwhile, so from release until the tail returns pga_bias clamps vtop from
+below at 0.1 V under the collector target (avdd - 0.62 V, from an rppd of the reference resistor's
+material). The clamp is a pair steering a PMOS pull-up of up to 128 uA, and it draws nothing
+outside that window. Through every entry and release of the wake, function and release benches,
+at codes 0 and 63 after power-downs of 20 ns, 100 ns and 1.5 us, the pair's base-collector
+junction and the input pins stay within the rows vbc_wake, vbc_function, vbc_release, iin_wake,
+iin_function and iin_release, and after a 10 ns power-down the tail returns no sooner than the
+row pulse_return allows.
 
 doc/wake_typ.png shows the function bench at typ: both releases, the collector common mode and the
 differential output. It is made by scripts/plot_wake.py from that bench's record.
@@ -135,11 +142,13 @@ differential output. It is made by scripts/plot_wake.py from that bench's record
 
 pga_core (pga_gain and pga_buf) is drawn by layout/pga_core.py from the kit's PCells and measures
 292.2 um by 35.4 um (10342 um2). The sixteen pair instances sit in two rows, ABBAABBA over
-BAABBAAB, with a dummy at each end and one substrate guard ring. The script checks that order
-before it draws (the rows complementary column by column, each row's active part a palindrome,
-eight instances a side), because LVS merges the instances of a side and cannot see it. The load
-segments are cross-coupled beside the pair with dummies, and the collector wires of the two sides
-are mirror images. The followers and their sinks are mirrored about the same axis with
+BAABBAAB, with a dummy at each end and one substrate guard ring. Before it writes the GDS the
+script checks that order (the rows complementary column by column, each row's active part a
+palindrome, eight instances a side) and takes each side's centroid from the instances it placed,
+in both axes, for the pair and for the load segments, and refuses the cell unless they agree
+within 5 nm, because LVS merges the instances of a side and cannot see the order. The load
+segments are cross-coupled beside the pair (NP over PN) with dummies, and the collector wires of
+the two sides are mirror images. The followers and their sinks are mirrored about the same axis with
 interdigitated sink units, the error amplifier's pair and mirror are ABBA, and the follower-feed
 regulator, the Miller capacitor and the pass device sit at the avdd end, away from the pair.
 
@@ -151,10 +160,21 @@ current densities (1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.4 mA a via 
 resistance extracted as well, the pass device keeps 0.1760 V at fast_cold and code 63 against
 0.1818 V with capacitance only (make rc-headroom, in Verification outside CI).
 
-The core passes DRC, LVS and extraction in `signoff run signoff/pga_core.toml`. Its planted
-fault (a pair instance typed on the wrong side) is refused by the script's order check before
-LVS. The core brings out vtop and vload, and feed_drain and feed, so that the stab bench can
-break the common-mode loop and the follower feed loop between pins that pga joins.
+The core passes DRC, LVS and extraction in `signoff run signoff/pga_core.toml`. Two planted
+faults check what each check can see. An order-only slip that keeps eight instances a side
+(DABBBBBBAD over DBAAAAAABD) passes LVS and is refused by the script's centroid check, and a count
+slip in the schematic (one instance's collector on the other side) is refused by LVS. The core
+brings out vtop and vload, and feed_drain and feed, so that the stab bench can break the
+common-mode loop and the follower feed loop between pins that pga joins. The follower sinks' gates
+(nb_fol) and the feed device's gate (fg) are pins of their own, and pga_amp joins nb_fol to nb_buf.
+
+Magic lists every MOS finger of the core as a device of its own (174 MOS against 19 in the
+schematic), and device evaluation sets the cost of every transient. `make merged` runs
+scripts/merge_fingers.py on the netlist that `signoff extract` writes and merges the fingers that
+share model, gate, bulk, drain and source (either way round), length and finger width, summing
+w, ng and the junction areas and perimeters, into 18 MOS. Every npn13G2, resistor and capacitor is
+left as it is, because the kit draws each npn13G2 instance's area spread once whatever its Nx.
+Both configurations name the merged netlist as the core's extracted netlist (`extracted`).
 
 | net | extracted wiring capacitance (fF) |
 | --- | --- |
@@ -186,11 +206,12 @@ and work.
 | command | what it does |
 | --- | --- |
 | `make layout` | draws pga_core into build/gds/pga_core.gds with layout/pga_core.py (part of `make all`) |
+| `make merged` | extracts pga_core with `signoff extract` and merges its MOS fingers into build/merged/pga_core.spice, the netlist that both configurations simulate (part of `make all`) |
 | `make function` | the main job: the function bench at typ, printing the gain at codes 63 and 0 and the common-mode settling, the wake bench at typ with 20 mismatch samples, printing the wake-up error, and the PNG of the wake-up waveforms in build/wake_typ.png |
 | `make check` | the test command: builds everything, runs `signoff run` whole on every configuration in signoff/ (pga.toml and pga_core.toml) and the tests (pytest) |
 | `make crossings` | every bench once at the four crossings of sweeps/crossings.toml, outside CI (doc/verification.rst) |
 | `make rc-headroom` | extracts pga_core with wire resistance as well and compares the pass device's VDS at fast_cold and code 63 with the capacitance-only figure, outside CI (Verification outside CI, section Pass device headroom with wire resistance) |
-| `make montecarlo` | the offset bench with 300 samples at every corner and the wake bench with 100 at slow_cold and fast_cold, outside CI (doc/verification.rst) |
+| `make montecarlo` | the offset bench with 300 samples at every corner, the wake bench with 100 at slow_cold and fast_cold, and the overdrive recovery row of sweeps/montecarlo.toml with 20 at typ, outside CI (doc/verification.rst) |
 | `make model-records` | the Python model's gain per code from -40 to 125 C and its linearity, with the transistors beside it at three temperatures, written to doc/model_records.rst |
 | `make datasheet` | the datasheet's curves at typ (doc/datasheet_*.png) from the ac_codes and noise_spectrum benches of sweeps/datasheet.toml, the model bench, two wake samples and make montecarlo's offset run at typ, and the layout picture |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow into build/flow; `make all` turns its routed netlist into build/pga_seq_routed.spice for the pd bench |
