@@ -49,10 +49,11 @@ flow: build/flow/figures.txt
 
 routed: build/pga_seq_routed.spice
 
+# the stock flow's own make must not inherit a parallel build's job server, or its steps race
 build/flow/figures.txt: logic/pga_seq.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh flow/*.py)
 	mkdir -p build/flow
 	rm -f $@
-	flow/run.sh build/flow > $@.part
+	MAKEFLAGS= MFLAGS= flow/run.sh build/flow > $@.part
 	mv $@.part $@
 	cat $@
 

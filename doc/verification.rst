@@ -631,3 +631,45 @@ With parasitics = "rc" the kit's rppd model takes postsim=1 and leaves the conta
 the extraction, which changes each resistor by a few ohms. The collectors' extracted wiring is
 18.61 fF on cp and 18.65 fF on cn (the wiring bench in ``signoff run signoff/pga_core.toml``
 at the same commit).
+
+Merged core
+-----------
+
+Both configurations simulate pga_core through the netlist that ``make merged`` writes, in which
+the parallel MOS fingers of Magic's netlist are merged into one device each (174 MOS become 18)
+and every npn13G2, resistor and capacitor is kept. The table compares it with Magic's own netlist
+at typ, in ``signoff sim signoff/pga.toml ac offset wake --corner typ -j 4`` and the same command
+with ``-D merged_core=``, which names Magic's netlist, at commit b7e25eb on 2026-12-21. Offset and
+wake are given as the mean minus and plus 3 sigma of 30 and 20 samples, and the sample sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Magic's netlist
+     - Merged
+   * - gain range, code 0 to 63 (dB)
+     - 29.640
+     - 29.640
+   * - -3 dB bandwidth at code 63 (MHz)
+     - 736.6
+     - 731.3
+   * - normal and fast high-pass corners (kHz)
+     - 93.51, 5576
+     - 93.51, 5576
+   * - output offset, 30 samples (mV)
+     - -3.67 to 3.72, sigma 1.23
+     - -4.49 to 3.93, sigma 1.40
+   * - wake-up error, 20 samples (mV)
+     - -0.106 to 0.116
+     - -0.087 to 0.077
+   * - largest npn13G2 VCE, base-collector peak and input pin current of the wake samples
+     - 1.147 V, 0.097 V, 6.47 uA
+     - 1.178 V, 0.099 V, 6.47 uA
+
+A merged MOS draws its mismatch once, from the summed area, so the samples of the two netlists are
+not the same draws and only their spreads compare. The two offset sigmas differ by 14%, within
+the spread of a 30-sample estimate (about 13% at one sigma). The bandwidth is 0.7% lower on the
+merged netlist. A wake run at typ took 49.8 s of CPU on the merged netlist against 68.2 s on
+Magic's (one draw without mismatch, on main 112e8dd with the benches of this revision, machine
+shared with other runs).
