@@ -30,9 +30,9 @@ xdut avdd dvdd 0 inp inn outp outn iref clk pd g0 g1 g2 g3 g4 g5 pga
 set wr_singlescale
 set wr_vecnames
 option method=gear
-* trtol back to the analog default of 7, which the sequencer's bridges would lower to 1, as the function
-* bench has it; kept only after 80 fast_cold draws ran clean with the shunt in place
-set xtrtol=7
+* trtol 3 in place of the 1 that the sequencer's bridges set, because at 7 three of 80 draws stalled
+* in an npn13G2 as the tail returned
+set xtrtol=3
 save v(pd) v(sp) v(sn) v(inp) v(inn) v(outp) v(outn) v(avdd) v(xdut.xamp.xservo.dummy1)
 + v(xdut.xamp.xservo.dummy2) v(xdut.xamp.cp) v(xdut.xamp.cn) v(xdut.xamp.tail) v(xdut.feed)
 + v(xdut.xamp.xservo.srcp) v(xdut.xamp.xservo.srcn) v(xdut.xamp.xservo.tail)

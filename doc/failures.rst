@@ -314,6 +314,12 @@ Power-down current with little margin at ff
    down-counter and a counter with a sixth bit in place of the fast flop both synthesised to more
    leakage (0.233 and 0.245 uA of logic beside the flops) and were not kept.
 
+Flow raced under a parallel build
+   CI now builds with ``make -j4 all``. The first clean-clone run of that (commit ad1d4b1) stopped
+   after 3.7 s, because the stock flow's own make inherited the job server and ran its floorplan
+   before the synthesis that feeds it (no rule to make 2_1_floorplan.sdc). The rule that runs
+   flow/run.sh clears MAKEFLAGS, so the flow runs its steps in order whatever the build's jobs.
+
 Benches and measurement
 -----------------------
 
@@ -539,6 +545,17 @@ Analog trtol in the wake bench again
    0.116 mV at 3 sigma, vce_wake 1.319 V, vbc_wake 0.070 V, iin_wake 8.63 uA), 29.8 s of CPU a
    draw on a loaded machine. Whether a step path meets the npn13G2's stall stays a matter of
    chance (section above), so a draw that stops again sends the bench back to trtol 1.
+
+Analog trtol in the wake bench stalled with the vtop clamp
+   After the vtop clamp went into pga_bias, the clean-clone run of commit 08787d0 stopped three of
+   the 80 wake draws with "timestep too small" in an npn13G2 of the extracted core: draws 3 and 15
+   at slow_hot and draw 15 at slow_cold, each about 95 ns after a release, as the tail returns and
+   the clamp's window closes (a pair instance twice, a follower once). The three decks that run
+   wrote, rerun alone with trtol 1 (no xtrtol, as the sequencer's bridges set it) and with xtrtol 3,
+   all finished, in 30 s and 25 to 29 s of CPU. The wake bench now runs at xtrtol 3, with which
+   all 80 draws at the four corners finished (``signoff sim signoff/pga.toml wake --corner
+   typ,slow_hot,fast_cold,slow_cold -j 8`` at commit 08787d0 with this change, 52.3 CPU-minutes,
+   against 54.1 at trtol 1).
 
 Trapezoidal integration in the wake bench not kept
    With method=trap in place of gear, the wake deck of this revision at typ (draw 1, run alone from
