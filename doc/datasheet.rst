@@ -137,7 +137,7 @@ within 10 mV of its settled value (typ, 20 mismatch samples). The next power-dow
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of main 208d9e5 on 2026-12-21
+Every figure below comes from the clean-clone CI run of main 3ebd733 on 2026-12-21
 (``signoff run signoff/pga.toml`` and ``signoff run signoff/pga_core.toml``), in which both
 configurations ended in SIGNOFF PASS. "Extracted core" means that pga_core is simulated as
 extracted from its drawn layout (capacitance only) and every other block as its transistor-level
@@ -147,7 +147,7 @@ process corner and dvdd at 1.2, 1.08, 1.32 and 1.08 V. The power-down rows are t
 every corner. Limits marked own are the project's rows, and stretch rows gate nothing. The ss,
 1.9 V, -40 C corner gives 1.296 V up to 3 dB of compression and 1.397 V under the overdrive burst.
 The model also gives 3.91 mV of output offset at 3 sigma and a 93.5 kHz high-pass corner at typ,
-beside the transistors' 3.95 mV and 93.5 kHz. The model's pair noise is fitted to the core's
+beside the transistors' 4.49 mV and 93.5 kHz. The model's pair noise is fitted to the core's
 .noise at code 31 and predicts 1.818 nV/rtHz at code 63, beside the transistors' 1.816 nV/rtHz.
 
 .. list-table::
@@ -177,17 +177,17 @@ beside the transistors' 3.95 mV and 93.5 kHz. The model's pair noise is fitted t
      - extracted core
    * - -3 dB bandwidth at code 63 (MHz)
      - 150 or more
-     - 737
-     - 598
-     - 889
-     - 688
+     - 731
+     - 593
+     - 882
+     - 683
      - extracted core
    * - Bandwidth at code 63, core configuration (MHz)
      - 150 or more, 400 or more (own)
-     - 738
-     - 599
-     - 889
-     - 689
+     - 732
+     - 594
+     - 883
+     - 684
      - extracted core
    * - Normal-mode high-pass corner, code 63 (kHz)
      - 200 or less
@@ -198,17 +198,17 @@ beside the transistors' 3.95 mV and 93.5 kHz. The model's pair noise is fitted t
      - extracted core
    * - Wake-up error from 1 us after each release to the end of its window, 3 sigma of 20 (mV)
      - within 10
-     - 0.131
-     - 0.122
-     - 0.168
-     - 0.170
+     - 0.087
+     - 0.098
+     - 0.112
+     - 0.116
      - extracted core
    * - Output offset at code 63, 3 sigma of 30 (mV)
      - within 30
-     - 3.95
-     - 5.31
-     - 3.56
-     - 3.48
+     - 4.49
+     - 5.43
+     - 4.20
+     - 4.13
      - extracted core
    * - Power-down current at 125 C (uA)
      - 2 or less, 1.6 or less (own)
@@ -254,16 +254,16 @@ beside the transistors' 3.95 mV and 93.5 kHz. The model's pair noise is fitted t
      - extracted core, sequencer RTL
    * - Collector common-mode settling (ns)
      - 500 or less
-     - 131.8
-     - 155.8
-     - 111.8
-     - 155.8
+     - 164.6
+     - 201.0
+     - 134.6
+     - 186.6
      - extracted core, sequencer RTL
    * - Largest npn13G2 VCE, settled, all codes and power-down (V)
      - 1.5 or less
      - 0.951
      - 0.893
-     - 1.093
+     - 1.143
      - 1.030
      - extracted core
    * - Pass device VDS, smallest over all codes (V)
@@ -275,16 +275,16 @@ beside the transistors' 3.95 mV and 93.5 kHz. The model's pair noise is fitted t
      - extracted core
    * - Largest npn13G2 VCE through wake-up, 20 samples (V)
      - 1.5 or less (own)
-     - 1.143
-     - 0.956
-     - 1.283
-     - 1.116
+     - 1.178
+     - 0.983
+     - 1.323
+     - 1.152
      - extracted core, sequencer RTL
    * - Largest npn13G2 VCE, function transient (V)
      - 1.5 or less (own)
-     - 1.118
-     - 0.935
-     - 1.259
+     - 1.121
+     - 0.936
+     - 1.263
      - 1.089
      - extracted core, sequencer RTL
    * - Largest npn13G2 VCE up to 3 dB compression (V)
@@ -296,52 +296,73 @@ beside the transistors' 3.95 mV and 93.5 kHz. The model's pair noise is fitted t
      - extracted core
    * - Largest npn13G2 VCE, 300 mV overdrive burst (V)
      - 1.5 or less (own)
-     - 1.293
+     - 1.292
      - 1.257
      - 1.337
-     - 1.358
+     - 1.359
      - extracted core
    * - Pair base-collector forward bias, entries and releases, wake, 20 samples (V)
      - 0.3 or less (own)
-     - 0.121
-     - 0.289
-     - 0.065
-     - 0.281
+     - 0.102
+     - 0.230
+     - 0.010
+     - 0.229
      - extracted core, sequencer RTL
    * - Pair base-collector forward bias, function transient (V)
      - 0.3 or less (own)
-     - 0.139
-     - 0.251
-     - 0.164
-     - 0.249
+     - 0.102
+     - 0.191
+     - -0.033
+     - 0.219
      - extracted core, sequencer RTL
+   * - Pair base-collector forward bias, every entry and release at codes 0 and 63 after power-downs of 20 ns, 100 ns and 1.5 us (V)
+     - 0.3 or less (own)
+     - 0.100
+     - 0.237
+     - 0.125
+     - 0.237
+     - extracted core
    * - Input pin current, entries and releases, wake, 20 samples (uA)
      - 50 or less (own)
-     - 6.92
-     - 4.62
-     - 8.27
-     - 6.98
+     - 6.68
+     - 4.40
+     - 7.99
+     - 6.84
      - extracted core, sequencer RTL
    * - Input pin current, function transient (uA)
      - 50 or less (own)
-     - 6.15
-     - 4.03
-     - 7.36
-     - 6.14
+     - 5.94
+     - 3.87
+     - 7.24
+     - 5.96
      - extracted core, sequencer RTL
+   * - Input pin current, every entry and release of the release bench (uA)
+     - 50 or less (own)
+     - 7.13
+     - 4.35
+     - 10.66
+     - 7.03
+     - extracted core
+   * - Tail's return after a 10 ns power-down, to half its current (ns)
+     - 60 or more (own)
+     - 105.1
+     - 118.9
+     - 91.9
+     - 124.7
+     - extracted core
    * - Common-mode loop phase margin (deg)
      - 45 or more
-     - 75.4
-     - 78.7
-     - 69.6
-     - 75.0
+     - 75.1
+     - 78.4
+     - 69.3
+     - 74.7
      - extracted core
    * - Follower feed loop phase margin, worst of four states (deg)
      - 45 or more (own)
-     - 80.9
-     - 81.7
-     - 79.9
      - 81.3
+     - 82.2
+     - 80.4
+     - 81.8
      - extracted core
    * - Servo loop phase margin (deg)
      - 45 or more
@@ -352,7 +373,7 @@ beside the transistors' 3.95 mV and 93.5 kHz. The model's pair noise is fitted t
      - extracted core
    * - Recovery after the overdrive burst, worst of 20 (us)
      - 2 or less (own, stretch)
-     - 1.77
+     - make montecarlo, not in this run
      -
      -
      -

@@ -228,7 +228,7 @@ A second reading of the repaired macro, a profiled wake run, a clean-clone run a
 on the extracted core (a release at code 0, 10 ns power-down pulses, the clock running
 throughout, the four crossings with three mismatch draws each) found the cases below. A reading of
 the revised plan for failures in operation, at limits and against the budgets then added the last
-five. Figures named "the clean-clone run" come from @CLEANRUN@.
+five. Figures named "the clean-clone run" come from the clean-clone run of main 3ebd733 on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -256,14 +256,16 @@ five. Figures named "the clean-clone run" come from @CLEANRUN@.
        below, 0.1 V under the collector target, from release until the tail returns.
      - release bench: rows vbc_release (0.3 V) and iin_release (50 uA) through entries and
        releases at codes 0 and 63 after power-downs of 20 ns, 100 ns and 1.5 us, every corner:
-       @VBC_RELEASE@
+       0.100, 0.237, 0.125 and 0.237 V at typ, slow_hot, fast_cold and slow_cold in
+       the clean-clone run, against 0.462 to 0.547 V before the clamp, and at most 10.7 uA into a pin
    * - After a 10 ns power-down the release delay was not re-armed, so the tail returned 13 to
        28 ns after release.
      - medium
      - The delay's set device is 12/0.45 um, which passes the inverter's threshold within 3 ns
        at slow_cold, and its comment says so.
      - release bench: row pulse_return (60 ns or more), every corner: 31.7 ns at typ before the
-       repair, @PULSE_RETURN@
+       repair, 105.1, 118.9, 91.9 and 124.7 ns at typ, slow_hot, fast_cold and slow_cold in the
+       clean-clone run
    * - The wake and function benches stopped the clock after each count, so the whole circuit
        never ran with the clock running as in use.
      - low
@@ -309,13 +311,14 @@ five. Figures named "the clean-clone run" come from @CLEANRUN@.
        overdrive recovery row moved to make montecarlo, the model bench runs the whole macro
        beside its block simulations, and the core's configuration and the tests run beside the
        macro's.
-     - the clean-clone run: @CI_TIME@, with the per-bench table in the README
+     - the clean-clone run: 19.9 minutes and 126.4 CPU-minutes, still over the 18 minutes and 110
+       CPU-minutes meant for it and listed in signoff/pending, with the per-bench table in the README
    * - Merging the extracted devices as LVS does would also join the pair's eight npn13G2
        instances a side and nearly triple its offset.
      - high
      - Only MOS fingers are merged, and every npn13G2, resistor and capacitor is left as it is.
-     - tests of scripts/merge_fingers.py; offset at typ, 30 draws: 3.61 mV (merged) against
-       3.95 mV (Magic's netlist) at 3 sigma (Verification outside CI, section Merged core)
+     - tests of scripts/merge_fingers.py; offset at typ, 30 draws: sample sigma 1.40 mV
+       (merged) against 1.23 mV (Magic's netlist) (Verification outside CI, section Merged core)
    * - Neither repair of the code-0 release held as first written: restoring vtop covers only
        long power-downs, and sinks that follow the feed lag it at entry.
      - medium
@@ -330,7 +333,8 @@ five. Figures named "the clean-clone run" come from @CLEANRUN@.
        project's 1.6 uA row.
      - medium
      - The new devices are cut or off in power-down.
-     - pd bench, row pd_current_margin: @PD_CURRENT@
+     - pd bench, row pd_current_margin: 1.570 uA at fast_cold in the clean-clone run, 0.3 nA more than
+       before the clamp and the new set device
    * - A 10 ns pulse bench judged only by the base-collector and input rows passed today's
        un-armed delay.
      - medium

@@ -58,12 +58,12 @@ servo.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` described under Use
-(`signoff run signoff/pga.toml` and `signoff run signoff/pga_core.toml`). Every bench of the macro
+The figures below come from the clean-clone run of `.ci/run` of main 3ebd733 on 2026-12-21,
+described under Use (`signoff run signoff/pga.toml` and `signoff run signoff/pga_core.toml`). Every bench of the macro
 simulates pga_core as extracted from its drawn layout (capacitance only), with the other blocks as
-transistor-level schematics; the core bandwidth row is the core's own configuration. Offset,
-wake and overdrive recovery figures are 3 sigma, or the worst sample, of 30, 20 and 20 fixed-seed
-mismatch samples. The corners are typ (tt, 1.8 V, 27 C), slow_hot (ss, 1.7 V, 125 C), fast_cold
+transistor-level schematics; the core bandwidth row is the core's own configuration. Offset and
+wake figures are 3 sigma, or the worst sample, of 30 and 20 fixed-seed mismatch samples. The
+overdrive recovery row's 20 samples run in `make montecarlo`. The corners are typ (tt, 1.8 V, 27 C), slow_hot (ss, 1.7 V, 125 C), fast_cold
 (ff, 1.9 V, -40 C) and slow_cold (ss, 1.7 V, -40 C); resistors, capacitors and the npn13G2
 follow the process corner.
 
@@ -71,11 +71,11 @@ follow the process corner.
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | gain range, codes 0 to 63 (dB) | ac | 24 or more | 29.64 | 29.70 | 29.59 | 29.42 | met |
 | gain at code 63, 10 MHz (dB) | ac | not specified | 20.94 | 19.43 | 22.20 | 23.43 | |
-| -3 dB bandwidth at code 63 (MHz) | ac | 150 or more | 737 | 598 | 889 | 688 | met |
-| core bandwidth at code 63, pga_core.toml (MHz) | core | 150 or more, and 400 or more (own row) | 738 | 599 | 889 | 689 | met |
+| -3 dB bandwidth at code 63 (MHz) | ac | 150 or more | 731 | 593 | 882 | 683 | met |
+| core bandwidth at code 63, pga_core.toml (MHz) | core | 150 or more, and 400 or more (own row) | 732 | 594 | 883 | 684 | met |
 | normal-mode high-pass corner (kHz) | ac | 200 or less | 93.5 | 66.1 | 127.4 | 74.4 | met |
-| wake-up error, largest from 1 us after each release to the end of its window, 3 sigma (mV) | wake | within 10 | 0.131 | 0.122 | 0.168 | 0.170 | met |
-| output offset at code 63, 3 sigma (mV) | offset | within 30 | 3.95 | 5.31 | 3.56 | 3.48 | met |
+| wake-up error, largest from 1 us after each release to the end of its window, 3 sigma (mV) | wake | within 10 | 0.087 | 0.098 | 0.112 | 0.116 | met |
+| output offset at code 63, 3 sigma (mV) | offset | within 30 | 4.49 | 5.43 | 4.20 | 4.13 | met |
 | power-down current at 125 C (uA) | pd | 2 or less, and 1.6 or less (own row) | 0.738 | 0.464 | 1.570 | 0.464 | met, routed sequencer on the kit's cell SPICE |
 | of which dvdd, sequencer and level-shifter inputs (uA) | pd | not specified | 0.715 | 0.452 | 1.508 | 0.452 | |
 | input pin current in power-down at 125 C (uA) | pd | 0.2 or less (own row) | 1.8e-5 | 1.7e-5 | 1.8e-5 | 1.7e-5 | met |
@@ -83,20 +83,23 @@ follow the process corner.
 | input noise at 10 MHz (nV/rtHz) | noise | 4 or less (stretch) | 1.82 | 2.41 | 1.41 | 1.49 | met |
 | output at 1 dB compression (Vpp) | p1db | 0.6 or more (stretch) | 0.798 | 0.879 | 0.714 | 0.813 | met |
 | function bench gain range (dB) | function | 24 or more | 29.74 | 29.74 | 29.77 | 29.53 | met |
-| collector common-mode settling (ns) | function | 500 or less | 131.8 | 155.8 | 111.8 | 155.8 | met |
-| largest npn13G2 VCE, settled, all codes and power-down (V) | headroom | 1.5 or less | 0.951 | 0.893 | 1.093 | 1.030 | met |
+| collector common-mode settling (ns) | function | 500 or less | 164.6 | 201.0 | 134.6 | 186.6 | met |
+| largest npn13G2 VCE, settled, all codes and power-down (V) | headroom | 1.5 or less | 0.951 | 0.893 | 1.143 | 1.030 | met |
 | pass device VDS, smallest over all codes (V) | headroom | 0.12 or more (own row) | 0.188 | 0.193 | 0.182 | 0.203 | met |
-| largest npn13G2 VCE, both wake releases, 20 samples (V) | wake | 1.5 or less (own row) | 1.143 | 0.956 | 1.283 | 1.116 | met |
-| largest npn13G2 VCE, function bench (V) | function | 1.5 or less (own row) | 1.118 | 0.935 | 1.259 | 1.089 | met |
+| largest npn13G2 VCE, both wake releases, 20 samples (V) | wake | 1.5 or less (own row) | 1.178 | 0.983 | 1.323 | 1.152 | met |
+| largest npn13G2 VCE, function bench (V) | function | 1.5 or less (own row) | 1.121 | 0.936 | 1.263 | 1.089 | met |
 | largest npn13G2 VCE up to 3 dB compression (V) | p1db | 1.5 or less (own row) | 1.210 | 1.177 | 1.312 | 1.283 | met, 1.296 at ss, 1.9 V, -40 C |
-| largest npn13G2 VCE, 300 mV overdrive burst (V) | overdrive | 1.5 or less (own row) | 1.293 | 1.257 | 1.337 | 1.358 | met, 1.397 at ss, 1.9 V, -40 C |
-| recovery after the overdrive burst, worst of 20 samples (us) | overdrive | 2 or less (own stretch row) | 1.77 | | | | met |
-| pair base-collector forward bias, every entry and release, wake, worst of 20 samples (V) | wake | 0.3 or less (own row) | 0.121 | 0.289 | 0.065 | 0.281 | met |
-| pair base-collector forward bias, function bench (V) | function | 0.3 or less (own row) | 0.139 | 0.251 | 0.164 | 0.249 | met |
-| input pin current, every entry and release, wake, worst of 20 samples (uA) | wake | 50 or less (own row) | 6.92 | 4.62 | 8.27 | 6.98 | met |
-| input pin current, function bench (uA) | function | 50 or less (own row) | 6.15 | 4.03 | 7.36 | 6.14 | met |
-| common-mode loop phase margin (deg) | stab | 45 or more | 75.4 | 78.7 | 69.6 | 75.0 | met |
-| follower feed loop phase margin, worst of four states (deg) | stab | 45 or more (own row) | 80.9 | 81.7 | 79.9 | 81.3 | met |
+| largest npn13G2 VCE, 300 mV overdrive burst (V) | overdrive | 1.5 or less (own row) | 1.292 | 1.257 | 1.337 | 1.359 | met, 1.397 at ss, 1.9 V, -40 C |
+| recovery after the overdrive burst, worst of 20 samples (us) | overdrive | 2 or less (own stretch row) | make montecarlo, not in this run | | | | |
+| pair base-collector forward bias, every entry and release, wake, worst of 20 samples (V) | wake | 0.3 or less (own row) | 0.102 | 0.230 | 0.010 | 0.229 | met |
+| pair base-collector forward bias, function bench (V) | function | 0.3 or less (own row) | 0.102 | 0.191 | -0.033 | 0.219 | met |
+| pair base-collector forward bias, every entry and release at codes 0 and 63 after power-downs of 20 ns, 100 ns and 1.5 us (V) | release | 0.3 or less (own row) | 0.100 | 0.237 | 0.125 | 0.237 | met |
+| input pin current, every entry and release, wake, worst of 20 samples (uA) | wake | 50 or less (own row) | 6.68 | 4.40 | 7.99 | 6.84 | met |
+| input pin current, function bench (uA) | function | 50 or less (own row) | 5.94 | 3.87 | 7.24 | 5.96 | met |
+| input pin current, every entry and release of the release bench (uA) | release | 50 or less (own row) | 7.13 | 4.35 | 10.66 | 7.03 | met |
+| tail's return after a 10 ns power-down, to half its current (ns) | release | 60 or more (own row) | 105.1 | 118.9 | 91.9 | 124.7 | met |
+| common-mode loop phase margin (deg) | stab | 45 or more | 75.1 | 78.4 | 69.3 | 74.7 | met |
+| follower feed loop phase margin, worst of four states (deg) | stab | 45 or more (own row) | 81.3 | 82.2 | 80.4 | 81.8 | met |
 | servo loop phase margin (deg) | stab | 45 or more | 62.1 | 61.4 | 61.6 | 62.6 | met |
 | servo DC loop gain | stab | 10 or more (design target) | 22.4 | 14.8 | 25.4 | 29.2 | |
 | fast-mode high-pass corner (kHz) | ac | 3000 or more (design target) | 5576 | 3031 | 7105 | 6462 | |
@@ -116,8 +119,9 @@ flow and logic rows come from the sequencer's OpenROAD flow (20 cells) and its I
 testbenches, both run once with no corner. The logic bench releases pd in both clock phases,
 pulses pd for 1 to 5 ns while counting and after the count, and stops the clock high and low
 before a later power-down, and the flow's figures fail without a 5% derate in both timing logs.
-signoff/pending, which CI prints after every run, holds two rows of the project's own: the run
-time of make montecarlo, and the dB-linear converter, which is not built yet.
+signoff/pending, which CI prints after every run, holds three rows of the project's own: the
+time of CI itself, the run time of make montecarlo, and the dB-linear converter, which is not
+built yet.
 
 The tail is released last and cut first. A second switch holds nb_dac (and nb_srv) low beside
 the power-down switch, driven from a copy of pdh whose falling edge an rc delays by 68 to 97 ns
@@ -216,37 +220,48 @@ and work.
 | `make datasheet` | the datasheet's curves at typ (doc/datasheet_*.png) from the ac_codes and noise_spectrum benches of sweeps/datasheet.toml, the model bench, two wake samples and make montecarlo's offset run at typ, and the layout picture |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow into build/flow; `make all` turns its routed netlist into build/pga_seq_routed.spice for the pd bench |
 
-CI runs `.ci/run`, which installs what it uses and calls `make check`, then prints signoff/pending.
-On a clean clone of main 208d9e5 with 8 cores and an empty HOME, the whole of `.ci/run` took 38.7
-minutes and 247 CPU-minutes (the user time that `time` prints) on 2026-12-21, of which the spec
-check of pga.toml took 1882 s, its three planted faults 287 s and pga_core.toml about half a
-minute. The verdict was SIGNOFF PASS for pga and for pga_core, and the 251 tests passed. The
-Results section and the datasheet give the figures of that run.
+CI runs `.ci/run`, which installs what it uses, builds with `make -j4 all` and calls `make check`,
+then prints signoff/pending. `make check` runs `signoff run signoff/pga.toml` in the foreground,
+and `signoff run signoff/pga_core.toml` and the tests beside it, whose output it prints after it.
+On a clean clone of main 3ebd733 with 8 cores and an empty HOME, the whole of `.ci/run` took 19.9
+minutes and 126.4 CPU-minutes (the user time that `time` prints) on 2026-12-21, of which the spec
+check of pga.toml took 969 s and its three planted faults 114 s. The verdict was SIGNOFF PASS for
+pga and for pga_core, and the 291 tests passed. The Results section and the datasheet give the
+figures of that run. That is still over the 18 minutes and 110 CPU-minutes that CI is meant to
+take, so it stands in signoff/pending, but on a 2-core machine it comes to about 70 minutes. The
+clean clone of 112e8dd had taken 38.9 minutes and 237.6 CPU-minutes.
 
-That is more than the 22 minutes and 120 CPU-minutes that CI is meant to take, and more than the
-26.1 minutes of the earlier clean-clone run of dc0454f, so it stands in signoff/pending. The table
-gives each bench's share in the run of 208d9e5, taken from its run folders' times under the full
-load of eight parallel runs, beside a single run of the same bench before and after this
-revision at typ on a loaded machine (CPU user time). The single runs were made on 2026-12-21 with
-`signoff sim`, or with the deck that it writes run alone, before on main 1b97935 and after on
-the commit that made each change.
+The table gives each bench's share of both runs. The figures after are summed over the run
+folders of the run of 3ebd733. Each run is one single-threaded ngspice, so its folder's time is
+its CPU time under the load of eight parallel runs. The model bench runs up to four ngspice at a
+time and is counted by its folder's time.
 
-| bench | runs in CI | minutes in CI | one run before | one run after | change |
+| bench | runs before | CPU-minutes before | runs after | CPU-minutes after | change |
 | --- | --- | --- | --- | --- | --- |
-| wake | 80 | 118 | 64 s | not run alone | clock only around each count, 50 ns step limit in the settled record; the analog trtol was dropped again (design failures) |
-| overdrive | 25 | 46 | 92 s | same settings | a 5 ns step limit (55 s) was dropped again for the same reason |
-| p1db | 5 | 18 | 6.5 min | 2.3 min | ten amplitudes of 0.5 us in place of fifteen of 1 us |
-| offset | 120 | 14 | 6.5 s | 6.5 s | |
-| headroom | 4 | 11 | 300 s | 114 s | codes stepped in a transient, in place of a DC sweep with gmin stepping at every code |
-| stab | 4 | 9.5 | | | four feed loop states added |
-| function | 4 | 9.1 | about 3 min | 87 s | clock only around each count, analog trtol |
-| pd | 4 | 8.6 | | | |
-| model | 1 (and 1 for its fault) | 6.5 | | | the servo-capacitor fault now reruns it |
+| wake | 80 | 111 | 80 | 51.3 | merged core, clock with one breakpoint an edge, trtol 3 |
+| overdrive | 25 | 49 | 5 | 7.1 | recovery row and its 20 draws in `make montecarlo`, merged core |
+| p1db | 5 | 15.6 | 5 | 10.5 | merged core |
+| offset | 120 | 13.1 | 120 | 10.2 | merged core |
+| headroom | 4 | 9.1 | 4 | 6.3 | merged core |
+| pd | 4 | 8.7 | 4 | 6.3 | merged core |
+| function | 4 and 1 fault | 8.2 | 4 and 1 fault | 6.9 | clock running throughout (322 cycles), clock with one breakpoint an edge, merged core |
+| stab | 4 | 8.2 | 4 | 6.4 | merged core |
+| release | | | 4 | 8.6 | new bench |
+| flow, model, ac, power, noise, logic | | | | 8.4 | the model's macro on three decks beside its blocks |
 
-The wake and overdrive runs are the cost that is left. Longer time steps cut them by a third, but
-at fast_cold one wake sample and the overdrive run stopped with "timestep too small" in the
-npn13G2's self-heating stall, so both benches are back at the step settings of the earlier clean
-runs.
+Three levers made the difference. The extracted core's 174 MOS fingers are merged into 18
+devices (section Drawn core), which cuts every transient by about a third. The wake and function
+benches make their 50 MHz clock with a smooth source whose 0.2 ns edges are each marked by one
+breakpoint from a companion source, in place of a PULSE source's four breakpoints a period, which
+cost about 12 time points an edge. The overdrive recovery row moved out of CI with its 20 draws,
+and its VCE rows stay at every corner. Every transient bench also holds a 1 Tohm shunt on every
+node (1 Pohm in the pd bench), which gives the power-down state an operating point in every draw.
+
+The first clean-clone run of this revision (08787d0) took 15.6 minutes and 98.3 CPU-minutes, with
+the wake bench at trtol 7, but three of its 80 wake draws stopped in the npn13G2's stall as the
+tail returned after the vtop clamp's window. At trtol 3 the wake bench costs about 40% more, and
+every bench of the run of 3ebd733 took about 20% longer than in the run of 08787d0, which is
+machine load rather than circuit. The remaining levers are in signoff/pending.
 
 ## Layout of the repository
 
