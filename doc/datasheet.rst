@@ -131,8 +131,9 @@ The operating range ends at 3 dB of gain compression, about 50 mV differential p
 at code 63 and -40 C. Harder drive clips the output. The followers' collectors are fed 0.2 V below
 the loads' top, so a 300 mV differential-peak burst at 10 MHz keeps every npn13G2 at 1.40 V
 collector-emitter or less. With an input offset, a clipped output carries a DC component that the
-servo integrates during the burst, and the output takes up to 1.77 us after a 1 us burst to return
-within 10 mV of its settled value (typ, 20 mismatch samples). The next power-down resets the servo.
+servo integrates during the burst, and the output takes up to 2.13 us after a 1 us burst to return
+within 10 mV of its settled value (typ, worst of 20 mismatch samples, extracted core, run outside
+CI at commit 2db0c92). The next power-down resets the servo.
 
 Electrical characteristics
 --------------------------
@@ -373,7 +374,7 @@ beside the transistors' 4.49 mV and 93.5 kHz. The model's pair noise is fitted t
      - extracted core
    * - Recovery after the overdrive burst, worst of 20 (us)
      - 2 or less (own, stretch)
-     - make montecarlo, not in this run
+     - 2.13, make montecarlo at 2db0c92, not in this run (missed)
      -
      -
      -

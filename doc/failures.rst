@@ -564,6 +564,15 @@ Trapezoidal integration in the wake bench not kept
    from 0.0989 to 0.1028 V, and would need its own 80 clean fast_cold draws. The bench stays at
    gear.
 
+Overdrive recovery over 2 us with the merged core
+   The overdrive recovery row (own stretch row, 2 us) read 1.77 us at worst of 20 draws at typ on
+   Magic's netlist of the core. On the merged netlist, whose MOS draw their mismatch afresh from
+   the summed area, the same 20 seeds gave 2.13 us in sample 2 and 0.002 us to 1.9 us in the
+   others (``signoff sim sweeps/montecarlo.toml overdrive --corner typ --samples 20 -j 2`` at
+   commit 2db0c92). The recovery grows with the input offset, which the servo integrates while the
+   clipped output carries a DC component, so a draw with a larger offset needs longer. The row is
+   a stretch row and is listed in signoff/pending. Not mended.
+
 Release and entry
 -----------------
 

@@ -52,9 +52,9 @@ decays with the normal-mode time constant. The operating range ends at 3 dB of g
 The followers' collectors are fed 0.2 V below vtop, so a 300 mV differential-peak 10 MHz burst of
 1 us at code 63 leaves every npn13G2 at 1.40 V collector-emitter or less (overdrive bench at ss,
 1.9 V, -40 C). With an input offset the clipped output carries a DC component that the servo
-integrates during the burst, and the output takes up to 1.77 us after it to return within 10 mV of
-its settled value (overdrive bench, 20 mismatch samples at typ). The next power-down resets the
-servo.
+integrates during the burst, and the output takes up to 2.13 us after it to return within 10 mV of
+its settled value (overdrive bench, worst of 20 mismatch samples at typ in `make montecarlo` at
+commit 2db0c92, over the project's own 2 us stretch row). The next power-down resets the servo.
 
 ## Results
 
@@ -90,7 +90,7 @@ follow the process corner.
 | largest npn13G2 VCE, function bench (V) | function | 1.5 or less (own row) | 1.121 | 0.936 | 1.263 | 1.089 | met |
 | largest npn13G2 VCE up to 3 dB compression (V) | p1db | 1.5 or less (own row) | 1.210 | 1.177 | 1.312 | 1.283 | met, 1.296 at ss, 1.9 V, -40 C |
 | largest npn13G2 VCE, 300 mV overdrive burst (V) | overdrive | 1.5 or less (own row) | 1.292 | 1.257 | 1.337 | 1.359 | met, 1.397 at ss, 1.9 V, -40 C |
-| recovery after the overdrive burst, worst of 20 samples (us) | overdrive | 2 or less (own stretch row) | make montecarlo, not in this run | | | | |
+| recovery after the overdrive burst, worst of 20 samples (us) | overdrive | 2 or less (own stretch row) | 2.13 (make montecarlo at 2db0c92, not in this run) | | | | missed, in signoff/pending |
 | pair base-collector forward bias, every entry and release, wake, worst of 20 samples (V) | wake | 0.3 or less (own row) | 0.102 | 0.230 | 0.010 | 0.229 | met |
 | pair base-collector forward bias, function bench (V) | function | 0.3 or less (own row) | 0.102 | 0.191 | -0.033 | 0.219 | met |
 | pair base-collector forward bias, every entry and release at codes 0 and 63 after power-downs of 20 ns, 100 ns and 1.5 us (V) | release | 0.3 or less (own row) | 0.100 | 0.237 | 0.125 | 0.237 | met |
@@ -119,9 +119,11 @@ flow and logic rows come from the sequencer's OpenROAD flow (20 cells) and its I
 testbenches, both run once with no corner. The logic bench releases pd in both clock phases,
 pulses pd for 1 to 5 ns while counting and after the count, and stops the clock high and low
 before a later power-down, and the flow's figures fail without a 5% derate in both timing logs.
-signoff/pending, which CI prints after every run, holds three rows of the project's own: the
-time of CI itself, the run time of make montecarlo, and the dB-linear converter, which is not
-built yet.
+signoff/pending, which CI prints after every run, holds six rows of the project's own: the
+time of CI itself, the run time of make montecarlo, the overdrive recovery stretch row, which
+make montecarlo judges and which read 2.13 us against 2 us, the release bench's base-collector
+peak of 0.473 V and a stalled wake sample at the crossing ff_wcs, and the dB-linear converter,
+which is not built yet.
 
 The tail is released last and cut first. A second switch holds nb_dac (and nb_srv) low beside
 the power-down switch, driven from a copy of pdh whose falling edge an rc delays by 68 to 97 ns
