@@ -246,7 +246,9 @@ five. Figures named "the clean-clone run" come from the clean-clone run of main 
        power and pd benches beyond its printed precision. The function bench's common-mode
        settling moved from 132.6 to 131.0 ns, on a record with 2 ns steps.
      - the wake bench at the four crossings with 5 draws each in make crossings (Verification
-       outside CI, section Crossings after the second review); CI's 80 wake draws
+       outside CI, section Crossings after the second review): every draw found its operating
+       point, and one at ff_wcs stopped later in a transient stall (listed in signoff/pending);
+       CI's 80 wake draws
    * - Code 0 held through a 1.5 us power-down at slow_cold: the collectors fell to 0.71 V and
        the pair's base-collector junction reached 0.443 V 59 ns after release, before the tail.
      - medium
@@ -275,7 +277,9 @@ five. Figures named "the clean-clone run" come from the clean-clone run of main 
    * - The crossings were last run before nb_buf's capacitor was halved.
      - medium
      - make crossings on the repaired circuit.
-     - Verification outside CI, section Crossings after the second review
+     - Verification outside CI, section Crossings after the second review: every row met at
+       three crossings; at ff_wcs vbc_release read 0.473 V and one wake sample stalled, both
+       listed in signoff/pending
    * - The centroid check tested only the horizontal order, and the loads' order was not
        checked.
      - medium

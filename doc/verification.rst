@@ -374,8 +374,9 @@ Crossings after the second review
 ``make crossings JOBS=6`` ran on 2026-12-21 at commit 2db0c92, whose circuit is that of the
 clean-clone CI run of 3ebd733: the merged extracted core, the vtop clamp, the 12 um set device of
 the release delay, a 1 Tohm shunt on every node of the transient benches, and the release bench.
-Offset, wake and overdrive ran with 5 samples. Every row was met at ss_high_cold, ff_low_hot and
-ss_bcs. At ff_wcs two rows were not:
+Offset, wake and overdrive ran with 5 samples. The target took 30.2 minutes and 138 CPU-minutes,
+beside a 20-sample overdrive run, and exits non-zero for ff_wcs. Every row was met at ss_high_cold,
+ff_low_hot and ss_bcs. At ff_wcs two rows were not:
 
 - vbc_release read 0.473 V against 0.3 V, in the code-0 releases after 100 ns and 1.5 us of
   power-down (the four locked corners read 0.237 V at worst, ff_low_hot 0.296 V);
@@ -433,12 +434,12 @@ Both are listed in signoff/pending and not mended. The table gives the closest f
      - 0.134
      - 0.073
      - no figure (sample 5 stalled)
-     - @SSBCS_WAKE@
+     - 0.103
    * - pair base-collector forward bias, wake, worst of 5 (V, 0.3 or less)
      - 0.076
      - 0.085
      - no figure
-     - @SSBCS_VBC@
+     - 0.075
 
 Superseded runs
 ~~~~~~~~~~~~~~~
