@@ -10,9 +10,8 @@ function bench: two releases, codes 63 then 0, each counted by the sequencer and
 Vpds pds 0 pwl(0 {vdig} 100.3n {vdig} 100.5n 0 3.1003u 0 3.1005u {vdig} 3.5003u {vdig} 3.5005u 0)
 Rpd pds pd 100
 
-* 50 MHz clock running from two cycles before the first release to the end, 322 cycles, as in the radar
-* (architecture, Clock in use); one breakpoint at the start of each edge keeps it cheap. The deck can't
-* tell typ from the other corners, so every corner runs it clocked throughout.
+* 50 MHz clock from two cycles before the first release to the end, 322 cycles, as in the radar.
+* A deck can't tell typ from the other corners, so every corner runs it clocked throughout.
 .include benches/include/clock_burst.spice
 Bclk clks 0 v = {vdig} * clkburst(time, 60n, 322)
 Rclk clks clk 100

@@ -11,10 +11,8 @@ Rpd pds pd 100
 
 xdut avdd dvdd 0 inp inn outp outn iref clk pd g0 g1 g2 g3 g4 g5 pga
 
-* a defined power-down state: a shunt on every node, as the offset bench has, because one wake draw in
-* three at a crossing found no operating point without it (design review 29); 1 Pohm here, because this
-* bench's figures are the power-down leakage itself: 1 Tohm added 1.5 nA to idd and turned the input pins'
-* -17.6 pA into +4.3 pA at typ and 125 C, and 1 Pohm moves neither beyond its printed precision
+* a shunt on every node for a defined power-down state; 1 Pohm here, because this bench's figures are
+* the leakage itself and 1 Tohm added 1.5 nA to idd at typ and 125 C
 .option rshunt=1e15
 
 .control
