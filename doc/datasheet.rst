@@ -109,7 +109,7 @@ Operating conditions
    * - Load
      - 1 pF on each output (an ADC input)
    * - Clock
-     - 50 MHz on clk, pd driven from a register on the same clock
+     - 50 MHz on clk with rise and fall times of 0.2 ns or less, pd driven from a register on the same clock
 
 Limits of use
 -------------
@@ -145,8 +145,11 @@ extracted from its drawn layout (capacitance only) and every other block as its 
 schematic. The corners are typ (tt, 1.8 V, 27 C), slow_hot (ss, 1.7 V, 125 C), fast_cold (ff,
 1.9 V, -40 C) and slow_cold (ss, 1.7 V, -40 C), with resistors, capacitors and the npn13G2 at the
 process corner and dvdd at 1.2, 1.08, 1.32 and 1.08 V. The power-down rows are taken at 125 C at
-every corner. Limits marked own are the project's rows, and stretch rows gate nothing. The ss,
-1.9 V, -40 C corner gives 1.296 V up to 3 dB of compression and 1.397 V under the overdrive burst.
+every corner, with clk running at 50 MHz with 0.2 ns edges. Slower clock edges raise the dvdd
+current in power-down, and edges of 1 ns fail the specification's 2 uA at the fast corner, while a
+stopped clock lowers it. Limits marked own are the project's rows, and stretch rows gate nothing.
+The ss, 1.9 V, -40 C corner gives 1.296 V up to 3 dB of compression and 1.397 V under the overdrive
+burst.
 The model also gives 3.91 mV of output offset at 3 sigma and a 93.5 kHz high-pass corner at typ,
 beside the transistors' 4.49 mV and 93.5 kHz. The model's pair noise is fitted to the core's
 .noise at code 31 and predicts 1.818 nV/rtHz at code 63, beside the transistors' 1.816 nV/rtHz.

@@ -344,4 +344,8 @@ five. Figures named "the clean-clone run" come from the clean-clone run of main 
      - medium
      - The bench prints the tail's return time after the pulse.
      - release bench, row pulse_return
-
+   * - Slower clk edges raise the clock gate's crowbar current in power-down, and 1 ns edges
+       miss the specification's 2 uA at the fast corner.
+     - medium
+     - The datasheet and README require edges of 0.2 ns or less.
+     - pd bench

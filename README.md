@@ -41,7 +41,7 @@ clips. Switches, mirrors and the servo use sg13_hv MOS.
 | inp, inn | input | 1.15 V common mode | DC-coupled differential input from a 100 ohm differential source |
 | outp, outn | output | about avdd - 0.52 V - VBE | differential output into 1 pF each, undriven in power-down |
 | iref | input | about 0.8 V | 10 uA reference current sunk by the macro, also in power-down |
-| clk | input | dvdd logic | 50 MHz sequencer clock |
+| clk | input | dvdd logic | 50 MHz sequencer clock, rise and fall times of 0.2 ns or less |
 | pd | input | dvdd logic | 1 powers the macro down, acting without waiting for clk |
 | g0 to g5 | input | dvdd logic | gain code, 63 is the highest gain; changed only in power-down |
 
@@ -76,7 +76,7 @@ follow the process corner.
 | normal-mode high-pass corner (kHz) | ac | 200 or less | 93.5 | 66.1 | 127.4 | 74.4 | met |
 | wake-up error, largest from 1 us after each release to the end of its window, 3 sigma (mV) | wake | within 10 | 0.087 | 0.098 | 0.112 | 0.116 | met |
 | output offset at code 63, 3 sigma (mV) | offset | within 30 | 4.49 | 5.43 | 4.20 | 4.13 | met |
-| power-down current at 125 C (uA) | pd | 2 or less, and 1.6 or less (own row) | 0.738 | 0.464 | 1.570 | 0.464 | met, routed sequencer on the kit's cell SPICE |
+| power-down current at 125 C (uA) | pd | 2 or less, and 1.6 or less (own row) | 0.738 | 0.464 | 1.570 | 0.464 | met with clk running at 0.2 ns edges, routed sequencer on the kit's cell SPICE |
 | of which dvdd, sequencer and level-shifter inputs (uA) | pd | not specified | 0.715 | 0.452 | 1.508 | 0.452 | |
 | input pin current in power-down at 125 C (uA) | pd | 0.2 or less (own row) | 1.8e-5 | 1.7e-5 | 1.8e-5 | 1.7e-5 | met |
 | active power at code 63 (mW) | power | 10 or less at typ | 3.10 | | | | met |
