@@ -146,8 +146,9 @@ schematic. The corners are typ (tt, 1.8 V, 27 C), slow_hot (ss, 1.7 V, 125 C), f
 1.9 V, -40 C) and slow_cold (ss, 1.7 V, -40 C), with resistors, capacitors and the npn13G2 at the
 process corner and dvdd at 1.2, 1.08, 1.32 and 1.08 V. The power-down rows are taken at 125 C at
 every corner, with clk running at 50 MHz with 0.2 ns edges. Slower clock edges raise the dvdd
-current in power-down, and edges of 1 ns fail the specification's 2 uA at the fast corner, while a
-stopped clock lowers it. Limits marked own are the project's rows, and stretch rows gate nothing.
+current in power-down, and edges of 1 ns fail the specification's 2 uA at the fast corner (a run
+outside CI on the kit's cell netlists), while a stopped clock lowers it. Limits marked own are the
+project's rows, and stretch rows gate nothing.
 The ss, 1.9 V, -40 C corner gives 1.296 V up to 3 dB of compression and 1.397 V under the overdrive
 burst.
 The model also gives 3.91 mV of output offset at 3 sigma and a 93.5 kHz high-pass corner at typ,

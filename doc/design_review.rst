@@ -227,8 +227,10 @@ the cost of CI, which had to fall before more benches could be added.
 A second reading of the repaired macro, a profiled wake run, a clean-clone run and runs outside CI
 on the extracted core (a release at code 0, 10 ns power-down pulses, the clock running
 throughout, the four crossings with three mismatch draws each) found the cases below. A reading of
-the revised plan for failures in operation, at limits and against the budgets then added the last
-five. Figures named "the clean-clone run" come from the clean-clone run of main 3ebd733 on 2026-12-21.
+the revised plan for failures in operation, at limits and against the budgets then added five
+more. A power-down run outside CI at ff and 125 C, with clk edges of 0.2 ns to 1 ns on the kit's
+cell netlists, added the last. Figures named "the clean-clone run" come from the clean-clone run
+of main 3ebd733 on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
