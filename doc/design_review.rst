@@ -317,8 +317,9 @@ of main 3ebd733 on 2026-12-21.
        overdrive recovery row moved to make montecarlo, the model bench runs the whole macro
        beside its block simulations, and the core's configuration and the tests run beside the
        macro's.
-     - the clean-clone run: 19.9 minutes and 126.4 CPU-minutes, still over the 18 minutes and 110
-       CPU-minutes meant for it and listed in signoff/pending, with the per-bench table in the README
+     - the clean-clone run: 19.9 minutes and 126.4 CPU-minutes, over the 18 minutes and 110
+       CPU-minutes meant for it, with the per-bench table in the README. The clean-clone run of
+       ff3fc54 on 2026-12-22, with the same benches: 7.4 minutes and 47.6 CPU-minutes
    * - Merging the extracted devices as LVS does would also join the pair's eight npn13G2
        instances a side and nearly triple its offset.
      - high

@@ -229,9 +229,12 @@ On a clean clone of main 3ebd733 with 8 cores and an empty HOME, the whole of `.
 minutes and 126.4 CPU-minutes (the user time that `time` prints) on 2026-12-21, of which the spec
 check of pga.toml took 969 s and its three planted faults 114 s. The verdict was SIGNOFF PASS for
 pga and for pga_core, and the 291 tests passed. The Results section and the datasheet give the
-figures of that run. That is still over the 18 minutes and 110 CPU-minutes that CI is meant to
-take, so it stands in signoff/pending, but on a 2-core machine it comes to about 70 minutes. The
-clean clone of 112e8dd had taken 38.9 minutes and 237.6 CPU-minutes.
+figures of that run. A clean clone of main ff3fc54, whose circuit and benches are those of
+3ebd733, took 7.4 minutes and 47.6 CPU-minutes on 2026-12-22 on 8 cores, with 379 s for the spec
+check of pga.toml and 44 s for the faults, within the 18 minutes and 110 CPU-minutes that CI is
+meant to take. The same code took 2.7 times the CPU time in the earlier run, so the margin depends
+on the machine and its load. The clean clone of 112e8dd had taken 38.9 minutes and 237.6
+CPU-minutes.
 
 The table gives each bench's share of both runs. The figures after are summed over the run
 folders of the run of 3ebd733. Each run is one single-threaded ngspice, so its folder's time is
@@ -263,7 +266,9 @@ The first clean-clone run of this revision (08787d0) took 15.6 minutes and 98.3 
 the wake bench at trtol 7, but three of its 80 wake draws stopped in the npn13G2's stall as the
 tail returned after the vtop clamp's window. At trtol 3 the wake bench costs about 40% more, and
 every bench of the run of 3ebd733 took about 20% longer than in the run of 08787d0, which is
-machine load rather than circuit. The remaining levers are in signoff/pending.
+machine load rather than circuit. Levers not yet tried are a smoother turn-off of the clamp so that
+the wake bench can return to trtol 7, the release bench at the default reltol, the clock running
+throughout only at typ, and one operating point for the p1db sweep.
 
 ## Layout of the repository
 
