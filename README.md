@@ -230,8 +230,8 @@ minutes and 126.4 CPU-minutes (the user time that `time` prints) on 2026-12-21, 
 check of pga.toml took 969 s and its three planted faults 114 s. The verdict was SIGNOFF PASS for
 pga and for pga_core, and the 291 tests passed. The Results section and the datasheet give the
 figures of that run. A clean clone of main ff3fc54, whose circuit and benches are those of
-3ebd733, took 7.4 minutes and 47.6 CPU-minutes on 2026-12-22 on 8 cores, with 379 s for the spec
-check of pga.toml and 44 s for the faults, within the 18 minutes and 110 CPU-minutes that CI is
+3ebd733, took 7.4 minutes and 47.6 CPU-minutes on 2026-12-22 on 8 cores, with 359 s for the spec
+check of pga.toml and 43 s for the faults, within the 18 minutes and 110 CPU-minutes that CI is
 meant to take. The same code took 2.7 times the CPU time in the earlier run, so the margin depends
 on the machine and its load. The clean clone of 112e8dd had taken 38.9 minutes and 237.6
 CPU-minutes.
